@@ -1,0 +1,1 @@
+"""whichfirst: hardened timing cells for IHP SG13G2."""
