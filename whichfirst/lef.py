@@ -1,0 +1,409 @@
+# LEF abstract writer
+
+import argparse
+import sys
+from dataclasses import dataclass
+from decimal import Decimal
+from pathlib import Path
+
+import klayout.db as db
+
+from whichfirst.template import TemplateError, load as load_template
+
+GENERATOR = "whichfirst.lef"
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+RAIL_USES = {"top": "POWER", "bottom": "GROUND"}
+
+
+class LefError(Exception):
+    pass
+
+
+# An access point is a Via1 landing, a square of the Via1 size (V1_a) grown on
+# every side by the Metal1 end enclosure of Via1 (V1_c1). Its centre sits on a
+# Metal1 track of make_tracks (y = y_offset + k * y_pitch with the cell placed
+# R0 at the origin) at any x on the manufacturing grid, and the square lies
+# wholly inside the union of the pin's shapes. Each track counts once.
+@dataclass(frozen=True)
+class AccessRule:
+    landing: int
+    track_offset: int
+    track_pitch: int
+    grid: int
+
+
+@dataclass(frozen=True)
+class Setup:
+    dbu: float
+    height: int
+    site: str
+    site_width: int
+    layers: dict
+    rails: dict
+    access: AccessRule
+
+
+def steps(microns, dbu, what):
+    value = Decimal(repr(microns)) / Decimal(repr(dbu))
+    if value != value.to_integral_value():
+        raise LefError(f"template {what} of {microns} um is off the {dbu} um database grid")
+    return int(value)
+
+
+def read_setup(template):
+    try:
+        cell = template["cell"]
+        dbu = cell["dbu"]
+        tracks = template["tracks"]
+        metal1 = tracks["make_tracks"]["metal1"]
+        rules = template["rules"]
+        layers = {name: tuple(template["layers"][name])
+                  for name in ("prBoundary", "Metal1", "Metal1_pin", "Metal1_text", "Via1", "Metal2",
+                               "Metal2_pin", "Metal2_text")}
+        rails = {}
+        for name, rail in template["rails"].items():
+            if rail["edge"] not in RAIL_USES:
+                raise LefError(f"template puts rail {name} on edge {rail['edge']!r}, expected top or bottom")
+            rails[name] = RAIL_USES[rail["edge"]]
+
+        access = AccessRule(
+            landing=steps(rules["V1_a"], dbu, "V1_a") + 2 * steps(rules["V1_c1"], dbu, "V1_c1"),
+            track_offset=steps(metal1["y_offset"], dbu, "Metal1 make_tracks y_offset"),
+            track_pitch=steps(metal1["y_pitch"], dbu, "Metal1 make_tracks y_pitch"),
+            grid=steps(tracks["lef"]["manufacturing_grid"], dbu, "manufacturing grid"),
+        )
+        return Setup(dbu=dbu, height=steps(cell["height"], dbu, "cell height"), site=cell["site"],
+                     site_width=steps(cell["site_width"], dbu, "site width"), layers=layers, rails=rails,
+                     access=access)
+    except (KeyError, TypeError) as error:
+        raise LefError(f"template lacks {error}; regenerate it with python -m whichfirst.template") from None
+
+
+# Schematic
+
+def read_pininfo(cdl_path, cell):
+    cdl_path = Path(cdl_path)
+    try:
+        text = cdl_path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise LefError(f"{cell}: schematic {cdl_path} not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise LefError(f"{cell}: cannot read schematic {cdl_path}: {error}") from None
+
+    # Join continuation lines
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+
+    ports, directions, inside = None, {}, False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].upper()
+        if head == ".SUBCKT" and len(words) > 1 and words[1] == cell:
+            ports, inside = words[2:], True
+        elif head == ".ENDS" and inside:
+            break
+        elif inside and head == "*.PININFO":
+            for item in words[1:]:
+                name, _, kind = item.partition(":")
+                if kind.upper() not in DIRECTIONS:
+                    raise LefError(f"{cell}: {cdl_path} gives pin {name} the direction {kind!r}, expected I, O or B")
+                directions[name] = DIRECTIONS[kind.upper()]
+
+    if ports is None:
+        raise LefError(f"{cell}: {cdl_path} has no .SUBCKT {cell}")
+    if not directions:
+        raise LefError(f"{cell}: {cdl_path} has no *.PININFO line in .SUBCKT {cell}")
+    for name in directions:
+        if name not in ports:
+            raise LefError(f"{cell}: {cdl_path} PININFO names {name}, which is not a port of .SUBCKT {cell}")
+    for name in ports:
+        if name not in directions:
+            raise LefError(f"{cell}: {cdl_path} port {name} has no PININFO entry")
+    return {name: directions[name] for name in ports}
+
+
+# Layout
+
+def read_gds(gds_path, cell):
+    gds_path = Path(gds_path)
+    if not gds_path.is_file():
+        raise LefError(f"{cell}: GDS {gds_path} not found")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as error:
+        raise LefError(f"{cell}: cannot read GDS {gds_path}: {error}") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise LefError(f"{cell}: GDS {gds_path} has no cell named {cell}")
+    return layout, top
+
+
+def flat_region(layout, top, number, name, where):
+    index = layout.find_layer(*number)
+    if index is None:
+        return db.Region()
+    region = db.Region(top.begin_shapes_rec(index)).merged()
+    for polygon in region.each():
+        if not polygon.is_rectilinear():
+            raise LefError(f"{where}: {name} shape {polygon} is not rectilinear, so it has no LEF RECTs")
+    return region
+
+
+def flat_labels(layout, top, number):
+    index = layout.find_layer(*number)
+    if index is None:
+        return []
+    return [(text.string, db.Point(text.x, text.y)) for text in db.Texts(top.begin_shapes_rec(index)).each()]
+
+
+def read_boundary(layout, top, setup, where, um):
+    boundary = flat_region(layout, top, setup.layers["prBoundary"], "prBoundary", where)
+    if boundary.is_empty():
+        raise LefError(f"{where}: no prBoundary on {setup.layers['prBoundary']}")
+    if boundary.count() != 1 or not boundary[0].is_box():
+        raise LefError(f"{where}: prBoundary is not one rectangle")
+    box = boundary.bbox()
+
+    if box.left != 0 or box.bottom != 0:
+        raise LefError(f"{where}: prBoundary starts at {um(box.left)} {um(box.bottom)} um, not at the origin")
+    if box.width() % setup.site_width:
+        raise LefError(f"{where}: width {um(box.width())} um is not a whole number of "
+                       f"{setup.site} sites of {um(setup.site_width)} um")
+    if box.height() != setup.height:
+        raise LefError(f"{where}: height {um(box.height())} um differs from the template's {um(setup.height)} um")
+    return box
+
+
+def label_pins(pins, labels, directions, where, um):
+    """Group merged pin shapes by the label inside them."""
+    for name, point in labels:
+        if not any(polygon.inside(point) for polygon in pins.each()):
+            raise LefError(f"{where}: label {name} at {spot(point, um)} lies outside every Metal1 pin shape")
+        if name not in directions:
+            raise LefError(f"{where}: label {name} has no PININFO entry")
+
+    shapes = {}
+    for polygon in pins.each():
+        names = sorted({name for name, point in labels if polygon.inside(point)})
+        if not names:
+            raise LefError(f"{where}: Metal1 pin shape at {spot(polygon.bbox(), um)} carries no label")
+        if len(names) > 1:
+            raise LefError(f"{where}: Metal1 pin shape at {spot(polygon.bbox(), um)} carries labels {', '.join(names)}")
+        shapes.setdefault(names[0], db.Region()).insert(polygon)
+
+    for name in directions:
+        if name not in shapes:
+            raise LefError(f"{where}: PININFO pin {name} has no label on Metal1 text")
+    return shapes
+
+
+def check_rails(shapes, setup, box, where):
+    for name, use in setup.rails.items():
+        if name not in shapes:
+            raise LefError(f"{where}: no {name} rail pin")
+        edge = db.Box(0, box.top - 1, box.right, box.top) if use == "POWER" else db.Box(0, 0, box.right, 1)
+        if not (db.Region(edge) - shapes[name]).is_empty():
+            raise LefError(f"{where}: {name} pin shapes do not span the cell along its "
+                           f"{'top' if use == 'POWER' else 'bottom'} edge")
+
+
+# Access points
+
+def access_tracks(region, rule):
+    """Heights in dbu of the Metal1 tracks that hold an access point in region."""
+    if region.is_empty():
+        return []
+
+    # Double every coordinate so that the landing's half side is a whole number.
+    doubled = region.transformed(db.ICplxTrans(2.0)).merged()
+    bounds = doubled.bbox()
+    side = rule.landing
+    step = 2 * rule.grid
+    first = -((bounds.bottom // 2 - rule.track_offset) // -rule.track_pitch)
+    last = (bounds.top // 2 - rule.track_offset) // rule.track_pitch
+
+    found = []
+    for k in range(first, last + 1):
+        y = rule.track_offset + k * rule.track_pitch
+        band = db.Box(bounds.left - 2, 2 * y - side, bounds.right + 2, 2 * y + side)
+
+        # Block every x where the band leaves the pin
+        blocked = []
+        for polygon in (db.Region(band) - doubled).each():
+            for piece in polygon.decompose_trapezoids(db.Polygon.TD_simple):
+                blocked.append((piece.bbox().left, piece.bbox().right))
+
+        # Fit a landing centred on the grid into each free stretch
+        start = band.left
+        stretches = []
+        for left, right in sorted(blocked):
+            if left > start:
+                stretches.append((start, left))
+            start = max(start, right)
+        if band.right > start:
+            stretches.append((start, band.right))
+        for left, right in stretches:
+            centre = -((left + side) // -step) * step
+            if centre + side <= right:
+                found.append(y)
+                break
+    return found
+
+
+# Output
+
+def rectangles(region):
+    """Non-overlapping rectangles covering region, the fewer of two cuts."""
+    cuts = []
+    for mode in (db.Polygon.TD_htrapezoids, db.Polygon.TD_vtrapezoids):
+        boxes = [piece.bbox() for polygon in region.each() for piece in polygon.decompose_trapezoids(mode)]
+        cuts.append(sorted(boxes, key=lambda box: (box.left, box.bottom, box.right, box.top)))
+    return min(cuts, key=len)
+
+
+def make_um(dbu):
+    unit = Decimal(repr(dbu))
+
+    def um(value):
+        return format((value * unit).normalize(), "f")
+    return um
+
+
+def spot(item, um):
+    if isinstance(item, db.Box):
+        return f"({um(item.left)}, {um(item.bottom)}) to ({um(item.right)}, {um(item.top)}) um"
+    return f"({um(item.x)}, {um(item.y)}) um"
+
+
+def rect_lines(boxes, um, indent):
+    return [f"{indent}RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;" for box in boxes]
+
+
+def lef_text(cell, source, box, setup, directions, ports, obstructions, um):
+    lines = [
+        f"# Generated by {GENERATOR} from {source}; do not edit.",
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {cell}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {cell} 0 0 ;",
+        f"  SIZE {um(box.width())} BY {um(box.height())} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {setup.site} ;",
+    ]
+
+    for name, direction in directions.items():
+        lines += [f"  PIN {name}", f"    DIRECTION {direction} ;"]
+        if name in setup.rails:
+            lines += [f"    USE {setup.rails[name]} ;", "    SHAPE ABUTMENT ;"]
+        else:
+            lines.append("    USE SIGNAL ;")
+        for boxes in ports[name]:
+            lines += ["    PORT", "      LAYER Metal1 ;", *rect_lines(boxes, um, "        "), "    END"]
+        lines.append(f"  END {name}")
+
+    if obstructions:
+        lines.append("  OBS")
+        for layer, boxes in obstructions.items():
+            lines += [f"    LAYER {layer} ;", *rect_lines(boxes, um, "      ")]
+        lines.append("  END")
+
+    lines += [f"END {cell}", "", "END LIBRARY"]
+    return "\n".join(lines) + "\n"
+
+
+def write_lef(gds_path, cell, cdl_path, out_path, template):
+    """Write the LEF abstract of cell and return its text."""
+    setup = read_setup(template)
+    where = f"{cell}: {gds_path}"
+    directions = read_pininfo(cdl_path, cell)
+    layout, top = read_gds(gds_path, cell)
+    if abs(layout.dbu - setup.dbu) > 1e-12:
+        raise LefError(f"{where}: database unit {layout.dbu} um differs from the kit's {setup.dbu} um")
+    um = make_um(layout.dbu)
+
+    # Read shapes
+    layers = setup.layers
+    box = read_boundary(layout, top, setup, where, um)
+    metal1 = flat_region(layout, top, layers["Metal1"], "Metal1", where)
+    pins = flat_region(layout, top, layers["Metal1_pin"], "Metal1 pin", where)
+    via1 = flat_region(layout, top, layers["Via1"], "Via1", where)
+    metal2 = flat_region(layout, top, layers["Metal2"], "Metal2", where)
+    labels = [(name, point) for name, point in flat_labels(layout, top, layers["Metal1_text"]) if name]
+    for name in ("Metal2_pin", "Metal2_text"):
+        index = layout.find_layer(*layers[name])
+        if index is not None and not top.bbox(index).empty():
+            raise LefError(f"{where}: shapes on {name.replace('_', ' ')} {layers[name]}, but pins must be on Metal1")
+
+    # Match pins to labels
+    shapes = label_pins(pins, labels, directions, where, um)
+    check_rails(shapes, setup, box, where)
+    stray = pins - metal1
+    if not stray.is_empty():
+        raise LefError(f"{where}: Metal1 pin shape at {spot(stray.bbox(), um)} has no Metal1 drawing under it")
+
+    # Count access points
+    for name, region in shapes.items():
+        if name in setup.rails:
+            continue
+        count = len(access_tracks(region, setup.access))
+        if count < 2:
+            raise LefError(f"{where}: pin {name} has {count} access point{'s' if count != 1 else ''} "
+                           f"on the Metal1 tracks and needs at least 2")
+
+    # Cut into rectangles
+    ports = {name: [rectangles(db.Region(polygon)) for polygon in region.each()] for name, region in shapes.items()}
+    obstructions = {}
+    for layer, region in (("Metal1", metal1 - pins), ("Via1", via1), ("Metal2", metal2)):
+        if not region.is_empty():
+            obstructions[layer] = rectangles(region)
+
+    # Check that PIN and OBS cover all metal
+    written = db.Region()
+    for boxes in [boxes for port in ports.values() for boxes in port] + [obstructions.get("Metal1", [])]:
+        for rectangle in boxes:
+            written.insert(rectangle)
+    uncovered = metal1 - written
+    if not uncovered.is_empty():
+        raise LefError(f"{where}: Metal1 at {spot(uncovered.bbox(), um)} is under no PIN or OBS rectangle")
+
+    text = lef_text(cell, gds_path, box, setup, directions, ports, obstructions, um)
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(text, encoding="utf-8")
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=f"python -m {GENERATOR}", description="Write the LEF abstract of a cell.")
+    parser.add_argument("cell", help="cell name")
+    parser.add_argument("--gds", help="layout, build/gds/CELL.gds by default")
+    parser.add_argument("--cdl", help="schematic, cells/CELL/CELL.cdl by default")
+    parser.add_argument("--out", help="LEF to write, views/lef/CELL.lef by default")
+    parser.add_argument("--template", default="tech/template.toml", help="row template")
+    args = parser.parse_args(argv)
+
+    gds = args.gds or f"build/gds/{args.cell}.gds"
+    cdl = args.cdl or f"cells/{args.cell}/{args.cell}.cdl"
+    out = args.out or f"views/lef/{args.cell}.lef"
+    try:
+        write_lef(gds, args.cell, cdl, out, load_template(args.template))
+    except (LefError, TemplateError) as error:
+        print(f"{GENERATOR}: error: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
