@@ -732,7 +732,8 @@ class Assembly:
             raise LayoutError(f"{self.cell}: ports without a pin in the recipe: {', '.join(sorted(missing))}")
 
 
-def build(cell, out=None, generator="magic", cells_dir="cells", build_dir="build", template_path="tech/template.toml"):
+def build(cell, out=None, generator="magic", cells_dir="cells", build_dir="build", template_path="tech/template.toml",
+          reports_dir="reports"):
     tech = template.load(template_path)
     schematic = cdl.read(Path(cells_dir) / cell / f"{cell}.cdl", cell)
     recipe = load_recipe(cell, cells_dir)
@@ -743,7 +744,7 @@ def build(cell, out=None, generator="magic", cells_dir="cells", build_dir="build
     out = Path(out or Path(build_dir) / "gds" / f"{cell}.gds")
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
-    devices.write_report(cell, sizing, drawn, Path("reports") / "devices" / f"{cell}.csv")
+    devices.write_report(cell, sizing, drawn, Path(reports_dir) / "devices" / f"{cell}.csv")
     return out, assembly
 
 

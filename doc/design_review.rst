@@ -1,0 +1,238 @@
+Design review
+=============
+
+This table is the project's record of the design review of the architecture
+(*Design review of the architecture*). Each row is one finding, numbered as in
+the review, with the failing case that showed it, its severity, the change made
+to the plan and the test or run that covers it. Where that test belongs to a
+part of the library that is not built yet, the row names the part that will
+bring it and the row of signoff/pending that holds the finding open meanwhile.
+CI prints that list on every run, so you can see at any time which findings are
+still open. Row L1 is the first latent-state case, found in a simulation after
+the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 8 24 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - 1
+     - Routed block loses the Vernier stages
+     - whf_vdly_s_1 and whf_vdly_f_1 are Y = A cells. In an OpenROAD test the
+       flow's remove_buffers step deleted both ("Removed 2 buffers"), and the
+       block no longer used every cell of the library.
+     - high
+     - Every library instance is marked dont_touch before floorplan, after
+       global_connect has tied VDD and VSS. This also keeps timing repair from
+       swapping _1 and _2 cells. See the architecture, section "The routed
+       block".
+     - Routed check of the sign-off command on block/, not built yet. Held
+       open by ``whichfirst:routed:run``.
+   * - 2
+     - Dead-zone figure measured skew
+     - With an in-phase offset s, "UP minus DN below half the time difference"
+       holds for every time difference below 2s. A PFD with 1.5 ps of skew
+       therefore read a dead zone of 3 ps.
+     - high
+     - The dead zone is measured about each sample's own zero crossing, on
+       both sides. See the architecture, section "Monte Carlo".
+     - PFD dead-zone bench of whf_pfd_1 with a unit test on a linear model at
+       s = +1.5 ps and s = -1.5 ps, in which the skew must not appear as dead
+       zone. Not built yet. Held open by ``whichfirst:spec:pfd_dead_zone`` and
+       ``whichfirst:spec:pfd_dead_zone_slow``.
+   * - 3
+     - DCO fault never reached the monotonicity row
+     - Reversing the code bits in the sizing table of whf_dcotrim4_1 alone made
+       layout and schematic disagree. LVS failed, signoff extract wrote no
+       netlist, and the monotonicity row crashed instead of failing.
+     - medium
+     - The patch rewires the pin-to-load connections in both the CDL and the
+       layout recipe (D0 to the 8-unit load, D3 to the 1-unit load), and LVS
+       then still passes. The fault targets the nominal monotonicity row. See
+       the architecture, section "Faults".
+     - Fault entry with its patch under tests/faults, not built yet because it
+       needs whf_dcotrim4_1 and its nominal bench. Held open by
+       ``plan:fault:dco_bits_reversed`` and
+       ``whichfirst:spec:dco_monotonic_nominal``.
+   * - 4
+     - Q_N with the wrong sense or a load-dependent delay
+     - A second inverter on the C-element node gives Q_N = Q. An inverter fed
+       from the Q pin gives the right sense, but the Q_N delay then depends on
+       the load on Q.
+     - medium
+     - Q_N has its own chain of two inverters from the C-element node. See the
+       architecture, section "The hardened latch".
+     - Logic and arcs checks of the sign-off command on whf_srdnu_1, not built
+       yet because the cell is not drawn and no Liberty file exists. Held open
+       by ``whichfirst:arcs:run``.
+   * - 5
+     - Schmitt feedback drew a static current
+     - In a hold state with disagreeing inputs, the outer device of one stack
+       and its feedback device conducted together. A stand-in run at the
+       typical corner measured 41 uA and 61 uA.
+     - medium
+     - A device gated by the inner input is placed in series with each feedback
+       device (MPFS and MNFS in whf_celem2_1). Leakage is checked in every
+       input state. See the architecture, section "The hardened latch".
+     - For whf_celem2_1, the DC study of the static supply current in every
+       input and stored state at both corners on the extracted netlist
+       (benches/celem2_static/run.py with tests/test_celem2_static.py). The
+       deliberate test bug tests/faults/celem_feedback_uncut.patch removes the
+       cut and must make the study fail. For whf_srdnu_1, the leakage figures
+       of its characterisation, not built yet. Held open by
+       ``whichfirst:liberty:run``.
+   * - 6
+     - Output glitches were not counted
+     - In a stand-in run, a strike on Q1 and Q3, the two inputs of the
+       C-element, held Q wrong from 2.09 ns to 2.35 ns at 40 fC and for 740 ps
+       under the 10 mA stress. Q was right again at 5 ns, and the case counted
+       as no upset.
+     - high
+     - The glitch width is recorded for every case and glitching cases are a
+       listed class. The widest glitch over all 500 fC cases is a reported row
+       of the specification, at most 1000 ps. See the architecture, section
+       "Upset study".
+     - Upset bench of whf_srdnu_1 on the pair (Q1, Q3), not built yet. Held
+       open by ``whichfirst:spec:upset_pairs_srdnu_1`` and
+       ``plan:spec:upset_glitch_srdnu_1``.
+   * - 7
+     - Dead zone against skew
+     - Repeats finding 2, found again under limits and mode changes.
+     - high (as finding 2)
+     - As finding 2.
+     - As finding 2.
+   * - 8
+     - Vernier window could not hold at the slow corner
+     - Kit delays at the slow corner are 1.51 to 1.56 times the typical ones. A
+       5 ps typical step becomes about 7.8 ps, outside the window of 3.5 ps to
+       6.5 ps. The arbiter offset limit of 5 ps was also larger than the
+       smallest step.
+     - medium
+     - The Monte Carlo rows are typical-only and state their reason. The
+       Vernier step has a nominal row at the slow corner of 3.5 ps to 10 ps,
+       and the arbiter offset limit is 2.5 ps either side of zero, half the
+       smallest step. The locked specification carries all three. See the
+       architecture, section "Monte Carlo".
+     - Vernier benches of whf_vdly_s_1 with whf_vdly_f_1 and the arbiter bench
+       of whf_arb_1 at both corners, not built yet. Held open by
+       ``whichfirst:spec:vernier_step``, ``whichfirst:spec:vernier_step_slow``
+       and ``whichfirst:spec:arb_offset``.
+   * - 9
+     - Mismatch drawn again inside one sample
+     - In one ngspice session, agauss with seed 7 returned -0.237, -0.198 and
+       0.070 across two alterparam and reset steps. A search inside one sample
+       then chased a moving point.
+     - medium
+     - The bench sets the sample's seed again before every reset. See the
+       architecture, section "Monte Carlo".
+     - A test that repeats one sample's offset search and requires the same
+       result. It comes with the arbiter Monte Carlo bench, not built yet. Held
+       open by ``whichfirst:spec:arb_offset``.
+   * - 10
+     - CI budget exceeded 60 minutes
+     - Repeats finding 14, found again under budgets.
+     - medium
+     - As finding 14.
+     - As finding 14.
+   * - 11
+     - Characterisation left out its constraints and had a long serial chain
+     - The 66 arc edges need 6,468 runs, and constraint searches on 4x4 grids
+       added 6,912 more. With one characteriser per cell, whf_pfd_1 at the slow
+       corner was a single chain of about 39 minutes.
+     - high
+     - Jobs are split by cell, arc group and corner. Constraint searches start
+       from the nominal value and stop at 1 ps, and Q and Q_N are measured in
+       the same run. See the architecture, sections "Characterisation" and
+       "Budgets".
+     - The characteriser, not built yet. Held open by
+       ``whichfirst:liberty:run`` and ``whichfirst:arcs:run``. Its length will
+       show in the wall time and core count that .ci/run prints on every run.
+   * - 12
+     - Upset count was wrong
+     - The count left out single nodes and ran a full bisection for every case
+       at both corners, about 1,700 runs for one latch and 10,600 in all.
+     - high
+     - The binding check is one run for each case at 500 fC at both corners.
+       Bisection to 0.5 fC runs at the typical corner, only where a case
+       upsets. The PFD's latches are not studied, with the reason given. See
+       the architecture, section "Upset study".
+     - Upset benches of whf_srdnu_1 and whf_srdnu_2 with their single-node
+       rows, not built yet. Held open by
+       ``whichfirst:spec:upset_nodes_srdnu_1``,
+       ``whichfirst:spec:upset_pairs_srdnu_1``,
+       ``whichfirst:spec:upset_stress_srdnu_1``,
+       ``whichfirst:spec:upset_nodes_srdnu_2``,
+       ``whichfirst:spec:upset_pairs_srdnu_2`` and
+       ``whichfirst:spec:upset_stress_srdnu_2``.
+   * - 13
+     - Searches inside Monte Carlo samples were not counted and ran twice
+     - Offset, dead zone and monotonicity need 12 to 20 runs for each sample,
+       and the project's own runner repeated the 200 samples of the sign-off
+       command. Together that came to about 20,000 runs.
+     - high
+     - Every Monte Carlo figure is produced once, by the bench command of its
+       specification row, with the mismatch-section check inside it. Searches
+       start from the nominal answer. See the architecture, section "Monte
+       Carlo".
+     - Bench commands of the Monte Carlo rows, not built yet. Held open by
+       ``whichfirst:spec:arb_offset``, ``whichfirst:spec:arb_resolution``,
+       ``whichfirst:spec:pfd_dead_zone``, ``whichfirst:spec:pfd_skew``,
+       ``whichfirst:spec:dco_monotonic`` and ``whichfirst:spec:vernier_step``.
+       The mismatch-section check is held open by
+       ``plan:fault:mismatch_stripped``.
+   * - 14
+     - Whole CI run broke 60 minutes
+     - About 39,700 runs, or 490 to 595 core-minutes. That is 61 to 74 minutes
+       on 8 cores before the flows, and four to five times the limit on 2
+       cores.
+     - high
+     - The budget is kept in core-minutes from measured run times and capped
+       at 120 core-minutes of simulation. Faults run nominal rows only. A CI
+       run over 45 minutes on 8 cores is listed as a miss in signoff/pending.
+       See the architecture, section "Budgets".
+     - .ci/run prints signoff/pending, the wall time and the core count on
+       every run. The simulation steps that the budget counts are not built
+       yet. Held open by ``whichfirst:liberty:run``, the
+       ``whichfirst:spec`` rows and the ``plan:fault`` rows.
+   * - 15
+     - 200 samples at a 99% count could not tell a pass from a fail
+     - Judged as a count of 200 samples against a 99% target, a cell with a
+       true yield of 98% passed one time in four, and a cell exactly on target
+       failed one time in three.
+     - medium
+     - Continuous figures are judged on the mean plus or minus three standard
+       deviations (99.7%), and monotonicity on the smallest code step. The
+       method was fixed in the locked specification before the first run. See
+       the architecture, section "Monte Carlo".
+     - The locked specification, whose Monte Carlo rows all use statistic
+       "3sigma" with 200 samples. The runs that it judges are not built yet.
+       Held open by the same ``whichfirst:spec`` rows as finding 13.
+   * - L1
+     - Latent states of the pre-latch
+     - A schematic-level stand-in of the latch was simulated at both corners.
+       No case upset the output, but 16 of the 28 pairs in each stored state
+       left the pre-latch in a stable wrong state, with two nodes flipped and
+       two held near 0.66 V by two gates fighting. The state lasted past 50 ns,
+       drew 267 uA in the case measured and left the cell one strike from an
+       upset. A write clears it.
+     - not graded, found after the review
+     - The upset study measures the static supply current of every latent
+       case. The latent count and the largest latent current are reported rows
+       of the specification (at most 0 cases and 1 uA). Sizing is chosen so
+       that the fighting gates resolve toward the stored value where that is
+       possible, and the datasheet lists the latent cases, what they draw and
+       that a write clears them. See the architecture, section "Upset study".
+     - Upset study of whf_srdnu_1, not built yet. Held open by
+       ``plan:spec:upset_latent_srdnu_1`` and
+       ``plan:spec:upset_latent_current_srdnu_1``.
+
+Second review of the plan
+-------------------------
+
+Cases raised by a second reading of the plan are entered below with the run
+that checked each.
