@@ -236,3 +236,46 @@ Second review of the plan
 
 Cases raised by a second reading of the plan are entered below with the run
 that checked each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 30 8 22 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - R2.1
+     - A latent latch can flip its output after 5 ns
+     - The latch holds 1 and Q1 and Q2 are struck. If the fighting gates
+       resolve so that NQ2 and Q3 are left floating high, leakage decides
+       within about a microsecond, and one order of discharges walks round the
+       ring and flips the output long after the 5 ns at which upsets are
+       judged. Found by reading the plan, not simulated.
+     - not graded
+     - Every latent case is continued until it recovers or is static, for
+       microseconds where needed, at both corners and with mismatch, and a
+       later output flip counts as an upset. The rule is in the project's
+       "Upset study" page, section "Classes".
+     - Upset study of whf_srdnu_1, not built yet. Held open by
+       ``plan:review:latent_late_flip``.
+   * - R2.2
+     - The C-element node is never struck
+     - 500 fC on the C-element node of whf_celem2_1 (hand schematic, typical
+       corner, 5 fF on Y) held Y wrong for 421 ps with both inputs high and
+       611 ps with both low, and about 16 fC to 22 fC was enough to glitch Y.
+       With the inputs disagreeing, a strike on the C-element node or the
+       keeper node flipped Y for good. The case holds.
+     - not graded
+     - The upset study also strikes the C-element node, the keeper node, the
+       middle node of the Q_N chain, Q and Q_N, alone and paired with each
+       pre-latch node, and counts them in the upsets and the worst glitch. The
+       rule is in the project's "Upset study" page, section "Strikes".
+     - benches/celem2_strike/run.py (reports/upset/celem2_node_strike.md),
+       and the rows celem2_cn_strike_upset and celem2_cn_strike_glitch of
+       signoff/whichfirst.toml on the extracted cell at both corners. The
+       latch's study is not built yet and is held open by
+       ``plan:review:output_stage_strikes``.
+
