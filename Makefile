@@ -7,7 +7,7 @@ STAMP := build/.installed
 
 .SECONDEXPANSION:
 
-.PHONY: all install template gds lef cdl built views lvs-kit unit signoff test clean
+.PHONY: all install template gds lef cdl built views lvs-kit studies unit signoff test clean
 
 all: views
 
@@ -49,13 +49,19 @@ views: built
 lvs-kit: gds
 	$(RUN) -m whichfirst.kitlvs $(CELLS)
 
+# the project's own studies of whf_celem2_1 on the sign-off command's extraction
+studies: gds
+	signoff extract signoff/whichfirst.toml whf_celem2_1
+	$(RUN) benches/celem2_static/run.py
+	$(RUN) benches/celem2_strike/run.py
+
 unit: $(STAMP)
 	$(RUN) -m pytest -q tests
 
 signoff: built
 	signoff run signoff/whichfirst.toml
 
-test: built lvs-kit unit signoff
+test: built lvs-kit studies unit signoff
 
 clean:
 	rm -rf build

@@ -267,7 +267,9 @@ that checked each.
        corner, 5 fF on Y) held Y wrong for 421 ps with both inputs high and
        611 ps with both low, and about 16 fC to 22 fC was enough to glitch Y.
        With the inputs disagreeing, a strike on the C-element node or the
-       keeper node flipped Y for good. The case holds.
+       keeper node flipped Y for good. On the extracted cell the sign-off run
+       gave 438 ps and 654 ps (typical) and 577 ps and 796 ps (slow), with no
+       agreeing case left wrong. The case holds.
      - not graded
      - The upset study also strikes the C-element node, the keeper node, the
        middle node of the Q_N chain, Q and Q_N, alone and paired with each

@@ -181,3 +181,164 @@ def test_missing_param_raises(runner):
     assert runner.set_params(".param qcn=0\n", {"qcn": 1e-13}) == ".param qcn=1e-13\n"
     with pytest.raises(ValueError, match="qy"):
         runner.set_params(".param qcn=0\n", {"qy": 0})
+
+
+# Signoff bench
+
+BENCH = RUNNER.parent / "signoff_bench.py"
+SMALL_CELL = """* small netlist
+.subckt other_cell A Y
+X0 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends
+.subckt whf_celem2_1 A B Y
++ VDD VSS
+X3 nm B cn VSS sg13_lv_nmos w=0.5u l=0.13u
+X9 VSS cn Y VSS sg13_lv_nmos w=0.5u l=0.13u
+Cw29 cn cnb 4.6988e-16
+.ends whf_celem2_1
+"""
+
+
+@pytest.fixture(scope="module")
+def bench():
+    spec = importlib.util.spec_from_file_location("celem2_strike_signoff_bench", BENCH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_strike_subckt_adds_source_on_cn(bench):
+    text = bench.strike_subckt(SMALL_CELL, "small")
+    lines = text.splitlines()
+    assert lines[0].startswith(".subckt whf_celem2_1_strike A B Y VDD VSS qstrike=0 ")
+    assert lines[-1] == ".ends whf_celem2_1_strike"
+    assert "X3 nm B cn VSS sg13_lv_nmos w=0.5u l=0.13u" in lines
+    assert "Cw29 cn cnb 4.6988e-16" in lines
+    assert "VSTRIKE strike_sense cn 0" in lines
+    assert any(line.startswith("BSTRIKE 0 strike_sense I={qstrike/") for line in lines)
+    assert "other_cell" not in text
+    assert "+ VDD VSS" not in text
+
+
+def test_strike_subckt_of_the_schematic(bench, runner, root):
+    cdl = root / "cells" / "whf_celem2_1" / "whf_celem2_1.cdl"
+    text = bench.strike_subckt(runner.convert_cdl(cdl.read_text()), cdl)
+    assert text.startswith(".subckt whf_celem2_1_strike A B Y VDD VSS ")
+    assert "XMPY Y CN VDD VDD sg13_lv_pmos" in text
+    assert text.count("sg13_lv_") == 14
+
+
+def test_netlist_without_subckt_raises(bench):
+    text = SMALL_CELL.replace("whf_celem2_1", "whf_celem2_2")
+    with pytest.raises(ValueError, match="no .subckt whf_celem2_1"):
+        bench.strike_subckt(text, "small")
+    with pytest.raises(ValueError, match="no .subckt"):
+        bench.strike_subckt("", "empty")
+
+
+@pytest.mark.parametrize("text, message", [
+    (SMALL_CELL.replace(".ends whf_celem2_1\n", ""), "no .ends"),
+    (SMALL_CELL.replace(".ends whf_celem2_1\n", ".subckt inner A\n.ends\n"), "no .ends"),
+    (SMALL_CELL + SMALL_CELL.split(".ends\n", 1)[1], "2 times"),
+    (SMALL_CELL.replace(" cn ", " cx "), "no net CN"),
+    (SMALL_CELL.replace("+ VDD VSS", "+ VDD VSS cn"), "is a port"),
+    (SMALL_CELL.replace(" A B Y\n+ VDD VSS", ""), "port list"),
+    (SMALL_CELL.replace("B Y\n", "B Y w=1u\n"), "port list"),
+    (SMALL_CELL.replace("Cw29 cn cnb", "Cw29 cn strike_sense"), "strike_sense"),
+])
+def test_garbled_netlist_raises(bench, text, message):
+    with pytest.raises(ValueError, match=message):
+        bench.strike_subckt(text, "small")
+
+
+def settings_environment(tmp_path, **changes):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(".temp 25\n")
+    netlist.write_text(SMALL_CELL)
+    environ = {"SIGNOFF_CORNER": "typ_1p20V_25C", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "25",
+               "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+               "SIGNOFF_DIR": str(tmp_path)}
+    environ.update(changes)
+    return environ
+
+
+def test_read_settings(bench, tmp_path):
+    settings = bench.read_settings(settings_environment(tmp_path))
+    assert settings.vdd == 1.2
+    assert settings.netlist == tmp_path / "cells.spice"
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"SIGNOFF_NETLIST": ""}, "SIGNOFF_NETLIST"),
+    ({"SIGNOFF_VDD": "1.2V"}, "SIGNOFF_VDD"),
+    ({"SIGNOFF_VDD": "0"}, "SIGNOFF_VDD"),
+    ({"SIGNOFF_TEMP": "hot"}, "SIGNOFF_TEMP"),
+    ({"SIGNOFF_HEADER": "/nonexistent/header.spice"}, "header.spice"),
+    ({"SIGNOFF_DIR": "/nonexistent/run"}, "run folder"),
+])
+def test_garbled_settings_raise(bench, tmp_path, changes, message):
+    with pytest.raises((RuntimeError, FileNotFoundError), match=message):
+        bench.read_settings(settings_environment(tmp_path, **changes))
+
+
+def bench_result(bench, key, width, upset=False):
+    case = next(case for case in bench.CASES if case.key == key)
+    return bench.CaseResult(case=case, injected=case.charge, upset=upset, width=width,
+                            seconds=1.0)
+
+
+@pytest.mark.parametrize("widths", [(300e-12, 600e-12), (600e-12, 300e-12)])
+def test_figures_take_the_wider_glitch(bench, widths):
+    values = bench.figures([bench_result(bench, "11", widths[0]),
+                            bench_result(bench, "00", widths[1])])
+    assert values["glitch_cn_11_ps"] == pytest.approx(widths[0] * 1e12)
+    assert values["glitch_cn_00_ps"] == pytest.approx(widths[1] * 1e12)
+    assert values["glitch_cn_ps_max"] == pytest.approx(600)
+    assert values["upset_cn_cases"] == 0
+
+
+@pytest.mark.parametrize("upsets", [(True, False), (False, True)])
+def test_figures_count_an_upset(bench, upsets):
+    results = [bench_result(bench, "11", math.inf if upsets[0] else 400e-12, upsets[0]),
+               bench_result(bench, "00", math.inf if upsets[1] else 400e-12, upsets[1])]
+    values = bench.figures(results)
+    assert values["upset_cn_cases"] == 1
+    assert values["glitch_cn_ps_max"] == pytest.approx(5000)
+
+
+def test_figures_need_both_cases(bench):
+    with pytest.raises(ValueError, match="one result for each"):
+        bench.figures([bench_result(bench, "11", 400e-12)])
+    with pytest.raises(ValueError, match="one result for each"):
+        bench.figures([bench_result(bench, "11", 400e-12), bench_result(bench, "11", 400e-12)])
+
+
+def test_bench_agrees_with_runner_on_the_schematic(bench, root, tmp_path, monkeypatch):
+    old = bench.runner
+    spiceinit, environment = old.kit_environment()
+
+    # Run the old runner's A=1 B=1 CN case
+    monkeypatch.setattr(old, "RUN_FOLDER", tmp_path / "old")
+    old_environment, _ = old.prepare_run_folder()
+    reference = old.run_case(old.State(1, 1, 0), "CN", old.Q_LIMIT, old_environment,
+                             old.TEMPLATE.read_text())
+    print(f"run.py glitch {reference.width * 1e12:.1f} ps")
+
+    # Run the signoff bench on the hand schematic at tt, 1.2 V, 25 C
+    folder = tmp_path / "bench"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(spiceinit.read_text())
+    models = spiceinit.parent / "models" / "cornerMOSlv.lib"
+    (folder / "header.spice").write_text(f".lib {models} mos_tt\n.temp 25\n")
+    cdl = root / "cells" / "whf_celem2_1" / "whf_celem2_1.cdl"
+    (folder / "cells.spice").write_text(old.convert_cdl(cdl.read_text()))
+    settings = bench.Settings(corner="schematic_tt", vdd=old.VDD, temp=25.0,
+                              header=folder / "header.spice",
+                              netlist=folder / "cells.spice", folder=folder)
+    values = bench.run_bench(settings, dict(environment, SPICE_USERINIT_DIR=str(folder)))
+    print(f"signoff bench glitch {values['glitch_cn_11_ps']:.1f} ps")
+
+    assert math.isfinite(reference.width) and reference.width > 0
+    assert values["upset_cn_cases"] == 0
+    assert values["glitch_cn_11_ps"] == pytest.approx(reference.width * 1e12, rel=0.15)

@@ -103,3 +103,47 @@ def test_level_past_the_last_fails(cell_copy, root, celem_build):
 def test_missing_recipe_fails(tmp_path):
     with pytest.raises(layout.LayoutError, match="no layout recipe"):
         layout.load_recipe("whf_celem2_1", tmp_path)
+
+
+@pytest.fixture(scope="module")
+def split_build(tmp_path_factory, root):
+    folder = tmp_path_factory.mktemp("split")
+    os.chdir(root)
+    out, assembly = layout.build("whf_test_split", out=folder / "whf_test_split.gds",
+                                 cells_dir=root / "tests" / "cases" / "cells", build_dir=folder,
+                                 reports_dir=folder / "reports")
+    return folder, out, assembly
+
+
+def test_split_gate_cell_matches_its_schematic(split_build, root):
+    from whichfirst import kitlvs
+    folder, gds, _ = split_build
+    schematic = root / "tests" / "cases" / "cells" / "whf_test_split" / "whf_test_split.cdl"
+    database = kitlvs.run("whf_test_split", gds, schematic, folder / "lvs")
+    assert kitlvs.verdict(database, "whf_test_split") == {}
+
+
+def test_split_gate_poly_is_cut(split_build):
+    _, gds, assembly = split_build
+    source = db.Layout()
+    source.read(str(gds))
+    poly = db.Region(source.top_cell().begin_shapes_rec(source.layer(5, 0)))
+    poly.merge()
+    x = assembly.device_x(0)
+    column = poly & db.Region(db.Box(x - 10, 0, x + 10, assembly.height))
+    assert column.count() == 2
+
+
+def test_split_levels_too_close_fail(tmp_path, root, split_build):
+    import shutil
+    cells = tmp_path / "cells"
+    shutil.copytree(root / "tests" / "cases" / "cells", cells)
+    recipe_path = cells / "whf_test_split" / "layout.py"
+    recipe_path.write_text(recipe_path.read_text().replace("PADS = {0: (2, 0)", "PADS = {0: (2, 2)"))
+    folder, _, _ = split_build
+    tech = template.load(root / "tech" / "template.toml")
+    schematic = cdl.read(cells / "whf_test_split" / "whf_test_split.cdl", "whf_test_split")
+    recipe = layout.load_recipe("whf_test_split", cells)
+    drawn = {path.stem: (path, "magic") for path in (folder / "devices" / "whf_test_split").glob("*.gds")}
+    with pytest.raises(layout.LayoutError, match="further apart"):
+        layout.Assembly("whf_test_split", tech, schematic, recipe, drawn).run()

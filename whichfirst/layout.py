@@ -176,9 +176,17 @@ class Assembly:
             left = hint
         else:
             shared = set(terminals[0]) & set(terminals[1])
-            if len(shared) != 1:
-                raise LayoutError(f"{self.cell}: devices {names[0]} and {names[1]} share {sorted(shared)}, not one net")
-            left = (set(terminals[0]) - shared).pop() if len(set(terminals[0])) == 2 else shared.pop()
+            hint = getattr(self.recipe, "LEFT", {}).get(names[0])
+            if hint is not None:
+                left = hint
+            elif len(shared) == 1:
+                left = (set(terminals[0]) - shared).pop() if len(set(terminals[0])) == 2 else shared.pop()
+            elif len(shared) == 2 and len(shared & set(SUPPLIES)) == 1:
+                # parallel devices: put the supply at the ends and the signal between them
+                left = (shared & set(SUPPLIES)).pop()
+            else:
+                raise LayoutError(f"{self.cell}: devices {names[0]} and {names[1]} share {sorted(shared)}; "
+                                  f"name the left net of {names[0]} in LEFT")
         sides = []
         for name, pair in zip(names, terminals):
             if left not in pair:
@@ -280,7 +288,7 @@ class Assembly:
                               f"({', '.join(f'{y / 1000:.3f}' for y in self.level_y)} um)")
 
     def used_levels(self):
-        used = [level for level in self.recipe.PADS.values() if isinstance(level, int)]
+        used = [level for entry in self.recipe.PADS.values() for level in self.pad_levels(entry)]
         used += [bridge[2] for bridge in getattr(self.recipe, "BRIDGES", [])]
         used += [wire[1] for wire in getattr(self.recipe, "WIRES", [])]
         return used
@@ -353,6 +361,21 @@ class Assembly:
 
     def pad_of(self, column):
         return self.recipe.PADS.get(column)
+
+    @staticmethod
+    def pad_levels(entry):
+        """Levels of a PADS entry: one level, or (P level, N level) for a split gate."""
+        return list(entry) if isinstance(entry, tuple) else [entry]
+
+    def gate_pads(self, column):
+        """(net, level) of each gate contact of a column."""
+        entry = self.pad_of(column)
+        if entry is None:
+            return []
+        p_name, n_name = self.columns[column]
+        if isinstance(entry, tuple):
+            return [(self.schematic["devices"][p_name]["g"], entry[0]), (self.schematic["devices"][n_name]["g"], entry[1])]
+        return [(self.schematic["devices"][p_name]["g"], entry)]
 
     def bridge_at(self, slot):
         for left, right, level in getattr(self.recipe, "BRIDGES", []):
@@ -544,16 +567,19 @@ class Assembly:
         for column, (p_name, n_name) in enumerate(self.columns):
             p_gate = self.schematic["devices"][p_name]["g"]
             n_gate = self.schematic["devices"][n_name]["g"]
-            if p_gate != n_gate:
-                raise LayoutError(f"{self.cell}: column {column} has gates {p_gate} and {n_gate}; "
-                                  "split gates are not drawn yet")
+            entry = self.pad_of(column)
             x = self.device_x(column)
             half = self.length(column) // 2
             bottom, top = self.gate_span(column)
+            if isinstance(entry, tuple):
+                self.split_gate(column, x, half, bottom, top, entry)
+                continue
+            if p_gate != n_gate:
+                raise LayoutError(f"{self.cell}: column {column} has gates {p_gate} and {n_gate}; "
+                                  "give it a (P level, N level) pad entry to split it")
             self.box("GatPoly", x - half, bottom, x + half, top)
-            level = self.pad_of(column)
-            if level is not None:
-                self.gate_contact(x, self.level_y[level])
+            if entry is not None:
+                self.gate_contact(x, self.level_y[entry])
             elif not self.bridged(column):
                 raise LayoutError(f"{self.cell}: the gate of column {column} ({p_gate}) has no contact")
         for left, right, level in getattr(self.recipe, "BRIDGES", []):
@@ -562,6 +588,21 @@ class Assembly:
             y = self.level_y[level]
             self.centred("GatPoly", (x0 + x1) // 2, y, x1 - x0, self.pad_width())
             self.gate_contact((self.device_x(left) + self.device_x(right)) // 2, y)
+
+    def split_gate(self, column, x, half, bottom, top, levels):
+        """A column whose P and N gates are different nets: the poly is cut between two contacts."""
+        p_level, n_level = levels
+        if self.column_pin(column):
+            raise LayoutError(f"{self.cell}: a pin bar would join the split gates of column {column}")
+        p_y, n_y = self.level_y[p_level], self.level_y[n_level]
+        pad = self.pad_width() // 2
+        if (p_y - pad) - (n_y + pad) < self.rule.Gat_b:
+            raise LayoutError(f"{self.cell}: the split gate of column {column} needs its contacts further apart "
+                              f"than levels {p_level} and {n_level}")
+        self.box("GatPoly", x - half, p_y - pad, x + half, top)
+        self.box("GatPoly", x - half, bottom, x + half, n_y + pad)
+        self.gate_contact(x, p_y)
+        self.gate_contact(x, n_y)
 
     def gate_contact(self, x, y):
         self.centred("GatPoly", x, y, self.pad_width(), self.pad_width())
@@ -630,7 +671,7 @@ class Assembly:
         y = self.level_y[level]
         found = []
         for column in range(len(self.columns)):
-            if self.pad_of(column) == level and self.schematic["devices"][self.columns[column][0]]["g"] == net:
+            if (net, level) in self.gate_pads(column):
                 found.append(self.device_x(column))
         for left, right, bridge_level in getattr(self.recipe, "BRIDGES", []):
             if bridge_level == level and self.schematic["devices"][self.columns[left][0]]["g"] == net:
@@ -716,6 +757,16 @@ class Assembly:
                 x = self.device_x(where)
                 y0 = self.level_y[0] - self.pad_height() // 2
                 y1 = self.level_y[-1] + self.pad_height() // 2
+            elif kind == "pad":
+                # a pin on one gate contact of a split column
+                column, row = where
+                pads = dict((level_net[1], level_net[0]) for level_net in self.gate_pads(column))
+                level = self.pad_of(column)[0 if row == "p" else 1] if isinstance(self.pad_of(column), tuple) else None
+                if level is None or pads.get(level) != pin:
+                    raise LayoutError(f"{self.cell}: pin {pin} is not on a split gate contact of column {column}")
+                x = self.device_x(column)
+                y0 = self.level_y[level] - self.pad_height() // 2
+                y1 = y0 + self.pad_height()
             else:
                 slot = self.sequence[self.boundary_position(where)]
                 p, n = self.node_pair(slot)

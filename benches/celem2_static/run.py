@@ -17,6 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 CELL = "whf_celem2_1"
 PORTS = ("A", "B", "Y", "VDD", "VSS")
+INPUTS = ("A", "B")
 CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
 GDS = ROOT / "build" / "gds" / f"{CELL}.gds"
 EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
@@ -185,9 +186,9 @@ def cdl_devices(text, source=CDL):
         match = re.match(r"(M\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$",
                          line, re.IGNORECASE)
         if match:
-            name, drain, gate, body_source, bulk, model, params = match.groups()
+            name, drain, gate, source_net, bulk, model, params = match.groups()
             devices[name.upper()] = {
-                "nodes": (drain.upper(), gate.upper(), body_source.upper(), bulk.upper()),
+                "nodes": (drain.upper(), gate.upper(), source_net.upper(), bulk.upper()),
                 "model": model.lower(), "params": params,
             }
     if not devices:
@@ -238,27 +239,31 @@ def study_deck(corner, results_name, netlist_name=NETLIST_NAME):
 
 
 def hand_deck(corner, devices, results_name, levels=HAND_LEVELS):
-    """Every device with drain and source on different rails, alone on its own supply."""
-    lines = corner_header(f"{CELL} off devices of A={HAND_STATE.a} B={HAND_STATE.b} "
-                          f"CN={HAND_STATE.cn}, {corner.label}", corner)
+    """Every device alone with its nets on the rails, each on its own supply."""
+    lines = corner_header(f"{CELL} devices of A={HAND_STATE.a} B={HAND_STATE.b} "
+                          f"CN={HAND_STATE.cn} on the rails, {corner.label}", corner)
+    lines += [f"VIN vin 0 {corner.vdd:g}", ""]
     lets = []
     for name, device in devices.items():
         try:
-            drain, gate, body_source, bulk = (levels[node] for node in device["nodes"])
+            drain, gate, source_level, bulk = (levels[node] for node in device["nodes"])
         except KeyError as error:
             raise ValueError(f"{name}: net {error} has no hand level") from None
-        if drain == body_source:
-            continue
         on = gate == 1 if device["model"].endswith("nmos") else gate == 0
-        if on:
+        if on and drain != source_level:
             raise ValueError(f"{name}: on between the rails in the hand state")
+
+        # Drive high inputs from VIN, which the sum leaves out
         rail = f"h_{name.lower()}"
-        terminals = " ".join(rail if level else "0" for level in (drain, gate, body_source, bulk))
+        terminals = [("vin" if node in INPUTS else rail) if level else "0"
+                     for node, level in zip(device["nodes"], (drain, gate, source_level, bulk))]
+        if rail not in terminals or len(set(terminals)) == 1:
+            continue
         lines += [f"VH_{name} {rail} 0 {corner.vdd:g}",
-                  f"X{name} {terminals} {device['model']} {device['params']}"]
+                  f"X{name} {' '.join(terminals)} {device['model']} {device['params']}"]
         lets.append((f"i_{name.lower()}", f"-i(VH_{name})"))
     if not lets:
-        raise ValueError("hand state leaves no device between the rails")
+        raise ValueError("hand state draws no supply current in any device")
     lines.append("")
     return "\n".join(lines + control_block(lets, [name for name, _ in lets], results_name)) + "\n"
 
@@ -266,7 +271,7 @@ def hand_deck(corner, devices, results_name, levels=HAND_LEVELS):
 # Runs and outputs
 
 def check_log(text, source):
-    for pattern in (r"^\s*error", r"\baborted\b", r"singular matrix", r"\bfatal\b",
+    for pattern in (r"^\s*error", r"^\s*warning", r"\baborted\b", r"singular matrix", r"\bfatal\b",
                     r"unknown (parameter|subckt|model)", r"could not find"):
         match = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
         if match:
@@ -483,7 +488,7 @@ def write_report(results, netlist_hash, hand):
                      f"{corner.temp:g} C, one run of {result.seconds:.2f} s |")
     lines += [
         f"| Limit | worst held state under {RATIO_LIMIT:g} times the median of all six states "
-        f"and under {ABSOLUTE_LIMIT * 1e6:g} uA |",
+        f"and under {ABSOLUTE_LIMIT * 1e6:g} uA, so exactly {RATIO_LIMIT:g} times fails |",
         "",
         "## Results",
         "",
@@ -509,13 +514,23 @@ def write_report(results, netlist_hash, hand):
         "",
         "## Hand check",
         "",
-        f"In the held state A={HAND_STATE.a} B={HAND_STATE.b} CN={HAND_STATE.cn}, the supply "
-        f"current is the leakage of the devices that sit off between the rails "
-        f"({', '.join(hand_parts)}). A second deck biases each of these schematic devices "
-        f"alone with its terminals on the rails and sums their currents. NF is taken at VDD "
-        f"and the gate leakage of the on devices is left out. At {hand_corner.name} the sum is "
-        f"{hand_sum * 1e9:.4f} nA against {simulated * 1e9:.4f} nA in the extracted cell, a "
-        f"ratio of {hand_sum / simulated:.2f}. The check fails outside {HAND_TOLERANCE:g}x.",
+        f"A second deck checks the held state A={HAND_STATE.a} B={HAND_STATE.b} "
+        f"CN={HAND_STATE.cn} at {hand_corner.name}. It biases each schematic device alone with "
+        "its nets at their levels in that state (NF is taken at VDD), drives high inputs from "
+        "a separate source and sums the currents drawn from VDD. The sum holds the "
+        "subthreshold leakage of the off devices and the gate leakage of every device.",
+        "",
+        "| Device | Current (pA) |",
+        "|---|---|",
+    ]
+    for name, value in sorted(hand_parts.items(), key=lambda item: -item[1]):
+        lines.append(f"| {name} | {value * 1e12:.2f} |")
+    lines += [
+        f"| Sum | {hand_sum * 1e12:.2f} |",
+        f"| Extracted cell, same state | {simulated * 1e12:.2f} |",
+        "",
+        f"The ratio of the sum to the extracted figure is {hand_sum / simulated:.2f}. The runner "
+        f"fails if it lies outside {1 / HAND_TOLERANCE:.2f} to {HAND_TOLERANCE:g}.",
         "",
     ]
     REPORT.parent.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,194 @@
+# C-element static current study
+
+import hashlib
+import importlib.util
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+RUNNER = REPO / "benches" / "celem2_static" / "run.py"
+CDL_PATH = Path("cells") / "whf_celem2_1" / "whf_celem2_1.cdl"
+FAULT = REPO / "tests" / "faults" / "celem_feedback_uncut.patch"
+NANO = 2.0 ** -30
+
+
+@pytest.fixture(scope="module")
+def runner():
+    spec = importlib.util.spec_from_file_location("celem2_static_run", RUNNER)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="module")
+def typical(runner):
+    return runner.pick_corners(["tt"])[0]
+
+
+def currents_with(runner, worst, others=NANO, held_state=None):
+    """Six state currents, all at others except one held state at worst."""
+    held_state = held_state or runner.State(1, 0, 1)
+    return {state: worst if state == held_state else others for state in runner.STATES}
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+# Limit
+
+def test_exactly_ten_times_the_median_fails(runner):
+    verdict = runner.judge(currents_with(runner, runner.RATIO_LIMIT * NANO))
+    assert verdict.median == NANO
+    assert not verdict.passed
+
+
+def test_just_under_ten_times_the_median_passes(runner):
+    verdict = runner.judge(currents_with(runner, runner.RATIO_LIMIT * NANO * 0.999))
+    assert verdict.passed
+
+
+def test_absolute_limit_at_and_under(runner):
+    at_limit = currents_with(runner, runner.ABSOLUTE_LIMIT, others=0.5e-6)
+    under = currents_with(runner, runner.ABSOLUTE_LIMIT * 0.999, others=0.5e-6)
+    assert not runner.judge(at_limit).passed
+    assert runner.judge(under).passed
+
+
+@pytest.mark.parametrize("order", [(3 * NANO, 5 * NANO), (5 * NANO, 3 * NANO)])
+def test_worst_held_state_in_both_orders(runner, order):
+    first, second = runner.State(1, 0, 0), runner.State(0, 1, 1)
+    currents = {state: NANO for state in runner.STATES}
+    currents[first], currents[second] = order
+    verdict = runner.judge(currents)
+    assert verdict.worst == 5 * NANO
+    assert verdict.worst_state == (first if order[0] > order[1] else second)
+
+
+def test_agreeing_state_is_never_the_worst_held(runner):
+    currents = {state: NANO for state in runner.STATES}
+    currents[runner.State(0, 0, 1)] = 50 * NANO
+    verdict = runner.judge(currents)
+    assert verdict.worst_state.held
+    assert verdict.worst == NANO
+
+
+@pytest.mark.parametrize("bad", [0.0, -NANO, float("nan")])
+def test_non_positive_current_raises(runner, bad):
+    with pytest.raises(ValueError, match="not positive"):
+        runner.judge(currents_with(runner, bad))
+
+
+def test_no_currents_raises(runner):
+    with pytest.raises(ValueError):
+        runner.judge({})
+
+
+# Output parsing
+
+def test_results_parse(runner, tmp_path):
+    path = write(tmp_path / "out.txt", "idd_a0b1cn0 = 1.9325196e-10\ncn_a0b1cn0 = 6.79e-07\n")
+    values = runner.parse_results(path, ["idd_a0b1cn0", "cn_a0b1cn0"])
+    assert values == {"idd_a0b1cn0": 1.9325196e-10, "cn_a0b1cn0": 6.79e-07}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("idd_a0b1cn0 = 1.9e-10\nError: no such vector cn_a0b1cn0\n", "not 'name = value'"),
+    ("idd_a0b1cn0 = 1.9e-1O\n", "not a number"),
+    ("idd_a0b1cn0 = nan\n", "not finite"),
+    ("idd_a0b1cn0 = 1.9e-10\n", "missing cn_a0b1cn0"),
+    ("idd_a0b1cn0 = 1e-10\nidd_a0b1cn0 = 2e-10\ncn_a0b1cn0 = 0\n", "given twice"),
+    ("", "missing idd_a0b1cn0"),
+])
+def test_garbled_results_raise(runner, tmp_path, text, message):
+    path = write(tmp_path / "out.txt", text)
+    with pytest.raises(ValueError, match=message):
+        runner.parse_results(path, ["idd_a0b1cn0", "cn_a0b1cn0"])
+
+
+def test_missing_results_file_raises(runner, tmp_path):
+    with pytest.raises(FileNotFoundError, match="output missing"):
+        runner.parse_results(tmp_path / "absent.txt", ["idd_a0b1cn0"])
+
+
+@pytest.mark.parametrize("line", ["Error: unknown subckt: x_a0b0cn1 whf_celem2_1",
+                                  "Warning: singular matrix:  check node x_a0b0cn1.nm",
+                                  "doAnalyses: TRAN:  Timestep too small; simulation aborted"])
+def test_ngspice_error_in_log_raises(runner, line):
+    with pytest.raises(RuntimeError):
+        runner.check_log(f"Circuit: test\n{line}\nNote: done\n", "test.log")
+
+
+def test_state_that_did_not_hold_raises(runner):
+    held = runner.State(0, 1, 0)
+    runner.check_stored(held, 0.01, 1.2, "test")
+    with pytest.raises(RuntimeError, match="did not hold"):
+        runner.check_stored(held, 0.61, 1.2, "test")
+    with pytest.raises(RuntimeError, match="did not hold"):
+        runner.check_stored(runner.State(1, 1, 0), 1.19, 1.2, "test")
+
+
+# Netlists
+
+def test_schematic_devices_become_calls(runner):
+    text = runner.prepare_netlist(REPO / CDL_PATH)
+    assert "XMPFS PF B VSS VDD sg13_lv_pmos" in text
+    assert "\nM" not in text
+
+
+def test_wrong_port_order_raises(runner, tmp_path):
+    text = (REPO / CDL_PATH).read_text().replace(".SUBCKT whf_celem2_1 A B Y VDD VSS",
+                                                 ".SUBCKT whf_celem2_1 B A Y VDD VSS")
+    with pytest.raises(ValueError, match="ports B A Y VDD VSS"):
+        runner.prepare_netlist(write(tmp_path / "swapped.cdl", text))
+
+
+def test_missing_netlist_raises(runner, tmp_path):
+    with pytest.raises(FileNotFoundError, match="netlist missing"):
+        runner.prepare_netlist(tmp_path / "absent.spice")
+
+
+# Simulations
+
+def test_uncut_feedback_fails_and_clean_schematic_passes(runner, typical, tmp_path):
+    tree_hash = hashlib.sha256((REPO / CDL_PATH).read_bytes()).hexdigest()
+
+    # Patch a copy of the schematic
+    copy = tmp_path / "faulty" / CDL_PATH
+    copy.parent.mkdir(parents=True)
+    shutil.copy(REPO / CDL_PATH, copy)
+    with FAULT.open() as patch_file:
+        subprocess.run(["patch", "-p1", "-d", str(tmp_path / "faulty")], stdin=patch_file,
+                       check=True, capture_output=True)
+    assert "MPFS PF VSS VSS VDD" in copy.read_text()
+    assert hashlib.sha256((REPO / CDL_PATH).read_bytes()).hexdigest() == tree_hash
+
+    # Run the same study on both schematics
+    (faulty,), _ = runner.study(copy, [typical], tmp_path / "run_faulty")
+    (clean,), _ = runner.study(REPO / CDL_PATH, [typical], tmp_path / "run_clean")
+
+    assert not faulty.verdict.passed
+    assert faulty.verdict.worst > 10e-6
+    assert faulty.verdict.worst_state in (runner.State(1, 0, 1), runner.State(0, 1, 0))
+    assert clean.verdict.passed
+    assert clean.verdict.worst < runner.RATIO_LIMIT * clean.verdict.median
+
+
+def test_hand_sum_matches_schematic_run(runner, typical, tmp_path):
+    (clean,), _ = runner.study(REPO / CDL_PATH, [typical], tmp_path)
+    simulated = clean.currents[runner.HAND_STATE]
+    hand, parts = runner.hand_current(REPO / CDL_PATH, typical, tmp_path)
+    assert "MPB" in parts and "MPFS" in parts
+    assert hand == pytest.approx(sum(parts.values()))
+    ratio = runner.hand_ratio(hand, simulated)
+    print(f"hand {hand * 1e12:.2f} pA, simulated {simulated * 1e12:.2f} pA, ratio {ratio:.3f}")
+
+    # Catch a factor of 2 either way
+    with pytest.raises(RuntimeError, match="outside"):
+        runner.hand_ratio(2 * hand, simulated)
+    with pytest.raises(RuntimeError, match="outside"):
+        runner.hand_ratio(hand, 2 * simulated)
