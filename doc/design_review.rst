@@ -83,7 +83,11 @@ the review.
        input and stored state at both corners on the extracted netlist
        (benches/celem2_static/run.py with tests/test_celem2_static.py). The
        deliberate test bug tests/faults/celem_feedback_uncut.patch removes the
-       cut and must make the study fail. For whf_srdnu_1, the leakage figures
+       cut and must make the study fail, both in that test and as the fault
+       celem_feedback_uncut of the sign-off run. In the run of
+       reports/celem2_static.md the worst held state drew 0.19 nA (typical)
+       and 1.40 nA (slow), and the faulty copy 47.5 uA (typical, hand
+       schematic). For whf_srdnu_1, the leakage figures
        of its characterisation, not built yet. Held open by
        ``whichfirst:liberty:run``.
    * - 6
