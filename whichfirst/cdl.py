@@ -29,13 +29,17 @@ def joined_lines(text):
     return lines
 
 
-def read(path, cell):
-    """Ports, pin directions and MOS devices of one .SUBCKT."""
+def subckt(path, cell):
+    """Ports and body lines of one .SUBCKT, continuation lines joined."""
     path = Path(path)
     if not path.is_file():
         raise CdlError(f"{cell}: no schematic at {path}")
-    ports, directions, devices, inside = None, {}, {}, False
-    for line in joined_lines(path.read_text()):
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise CdlError(f"{cell}: cannot read schematic {path}: {error}") from None
+    ports, body, inside = None, [], False
+    for line in joined_lines(text):
         words = line.split()
         if not words:
             continue
@@ -44,19 +48,37 @@ def read(path, cell):
             ports, inside = words[2:], True
         elif head == ".ENDS" and inside:
             break
-        elif inside and line.startswith("*.PININFO"):
-            for item in words[1:]:
-                name, _, kind = item.partition(":")
-                directions[name] = kind.upper()
-        elif inside and head.startswith("M"):
-            devices[words[0]] = device(cell, path, words)
-        elif inside and not line.startswith("*"):
-            raise CdlError(f"{cell}: {path} has a line this reader does not take: {line.strip()}")
+        elif inside:
+            body.append(line)
     if ports is None:
         raise CdlError(f"{cell}: {path} has no .SUBCKT {cell}")
+    return ports, body
+
+
+def pin_info(body):
+    """Pin directions of a *.PININFO line, as the letters written (I, O, B)."""
+    directions = {}
+    for line in body:
+        if line.startswith("*.PININFO"):
+            for item in line.split()[1:]:
+                name, _, kind = item.partition(":")
+                directions[name] = kind.upper()
+    return directions
+
+
+def read(path, cell):
+    """Ports, pin directions and MOS devices of one .SUBCKT."""
+    ports, body = subckt(path, cell)
+    devices = {}
+    for line in body:
+        words = line.split()
+        if words[0].upper().startswith("M"):
+            devices[words[0]] = device(cell, path, words)
+        elif not line.startswith("*"):
+            raise CdlError(f"{cell}: {path} has a line this reader does not take: {line.strip()}")
     if not devices:
         raise CdlError(f"{cell}: {path} has no devices")
-    return {"ports": ports, "directions": directions, "devices": devices}
+    return {"ports": ports, "directions": pin_info(body), "devices": devices}
 
 
 def device(cell, path, words):

@@ -49,7 +49,7 @@ class Node:
 
 @dataclass
 class Slot:
-    kind: str                 # boundary, column or gap
+    kind: str                 # boundary or column
     index: int
     x: int = 0
 
@@ -314,18 +314,15 @@ class Assembly:
     # horizontal placement
 
     def slots(self):
-        """Boundaries, columns and gaps between chains, left to right."""
+        """Boundaries and columns, left to right; a break is two neighbouring boundaries."""
         self.sequence = []
         column = 0
         for chain_index, rows in enumerate(self.chain_nodes):
-            if chain_index:
-                self.sequence.append(Slot("gap", chain_index))
             for k in range(len(rows["p"])):
                 self.sequence.append(Slot("boundary", (chain_index, k)))
                 if k < len(rows["p"]) - 1:
                     self.sequence.append(Slot("column", column))
                     column += 1
-        self.sequence = [slot for slot in self.sequence if slot.kind != "gap"]
 
     def node_pair(self, slot):
         chain, k = slot.index
@@ -450,7 +447,6 @@ class Assembly:
         return needed
 
     def place_x(self):
-        rule = self.rule
         self.shift_ends()
         first = self.sequence[0]
         edge = self.margin() + self.end_shift(first)
@@ -458,9 +454,8 @@ class Assembly:
         for k in range(1, len(self.sequence)):
             slot = self.sequence[k]
             x = self.sequence[k - 1].x + self.spacing(self.sequence[k - 1], slot)
-            if k >= 2:
-                x = max(x, self.sequence[k - 2].x + self.spacing(self.sequence[k - 2], slot)
-                        if self.sequence[k - 2].kind == slot.kind == "column" else x)
+            if k >= 2 and self.sequence[k - 2].kind == slot.kind == "column":
+                x = max(x, self.sequence[k - 2].x + self.spacing(self.sequence[k - 2], slot))
             slot.x = self.snap_up(x)
         for k, slot in enumerate(self.sequence):
             if slot.kind == "boundary" and all(node.kind == "open" for node in self.node_pair(slot)):
@@ -548,7 +543,7 @@ class Assembly:
         return boxes[0].center().x
 
     def sides(self, name):
-        found = [node for node in self.device_nodes(name)]
+        found = list(self.device_nodes(name))
         row = "p" if self.schematic["devices"][name]["type"].endswith("pmos") else "n"
         found = [node for node in found if node.row == row]
         found.sort(key=lambda node: node.x)
@@ -556,21 +551,18 @@ class Assembly:
             raise LayoutError(f"{self.cell}: device {name} sits between {len(found)} nodes")
         return found
 
-    def gate_span(self, column):
-        p_name, n_name = self.columns[column]
-        bottom = self.n_bottom - self.rule.Gat_c
-        top = self.p_top + self.rule.Gat_c
-        return bottom, top
+    def gate_span(self):
+        """Gate poly of a column reaches past both rows by the endcap."""
+        return self.n_bottom - self.rule.Gat_c, self.p_top + self.rule.Gat_c
 
     def draw_gates(self):
-        rule = self.rule
         for column, (p_name, n_name) in enumerate(self.columns):
             p_gate = self.schematic["devices"][p_name]["g"]
             n_gate = self.schematic["devices"][n_name]["g"]
             entry = self.pad_of(column)
             x = self.device_x(column)
             half = self.length(column) // 2
-            bottom, top = self.gate_span(column)
+            bottom, top = self.gate_span()
             if isinstance(entry, tuple):
                 self.split_gate(column, x, half, bottom, top, entry)
                 continue

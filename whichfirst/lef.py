@@ -8,6 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from whichfirst import cdl
 from whichfirst.template import TemplateError, load as load_template
 
 GENERATOR = "whichfirst.lef"
@@ -83,40 +84,19 @@ def read_setup(template):
 
 def read_pininfo(cdl_path, cell):
     cdl_path = Path(cdl_path)
+    if not cdl_path.is_file():
+        raise LefError(f"{cell}: schematic {cdl_path} not found")
     try:
-        text = cdl_path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise LefError(f"{cell}: schematic {cdl_path} not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise LefError(f"{cell}: cannot read schematic {cdl_path}: {error}") from None
+        ports, body = cdl.subckt(cdl_path, cell)
+    except cdl.CdlError as error:
+        raise LefError(str(error)) from None
 
-    # Join continuation lines
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
+    directions = {}
+    for name, kind in cdl.pin_info(body).items():
+        if kind not in DIRECTIONS:
+            raise LefError(f"{cell}: {cdl_path} gives pin {name} the direction {kind!r}, expected I, O or B")
+        directions[name] = DIRECTIONS[kind]
 
-    ports, directions, inside = None, {}, False
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].upper()
-        if head == ".SUBCKT" and len(words) > 1 and words[1] == cell:
-            ports, inside = words[2:], True
-        elif head == ".ENDS" and inside:
-            break
-        elif inside and head == "*.PININFO":
-            for item in words[1:]:
-                name, _, kind = item.partition(":")
-                if kind.upper() not in DIRECTIONS:
-                    raise LefError(f"{cell}: {cdl_path} gives pin {name} the direction {kind!r}, expected I, O or B")
-                directions[name] = DIRECTIONS[kind.upper()]
-
-    if ports is None:
-        raise LefError(f"{cell}: {cdl_path} has no .SUBCKT {cell}")
     if not directions:
         raise LefError(f"{cell}: {cdl_path} has no *.PININFO line in .SUBCKT {cell}")
     for name in directions:
