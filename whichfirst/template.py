@@ -26,6 +26,11 @@ KIT_FILES = {
     "cell_lef": ("PDK_ROOT", "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"),
     "rules": ("PDK_ROOT", "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"),
     "make_tracks": ("FLOW_HOME", "platforms/ihp-sg13g2/make_tracks.tcl"),
+    "drc_deck": ("PDK_ROOT", "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc"),
+    "pcell_tech": ("PDK_ROOT", "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"),
+    "magic_fet": ("PDK_ROOT", "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-fet.tcl"),
+    "models_lv": ("PDK_ROOT", "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mod.lib"),
+    "models_hv": ("PDK_ROOT", "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mod.lib"),
 }
 
 LAYERS = {
@@ -51,8 +56,11 @@ REQUIRED = (
     "sources", "cell", "layers", "rails.VSS", "rails.VDD", "nwell", "psd.pmos", "psd.tap",
     "taps.VSS", "taps.VDD", "devices.nmos", "devices.pmos", "devices.gate", "pins",
     "tracks.lef.metal1", "tracks.lef.metal2", "tracks.lef.via1",
-    "tracks.make_tracks.metal1", "tracks.make_tracks.metal2", "rules",
+    "tracks.make_tracks.metal1", "tracks.make_tracks.metal2", "rules", "rule_units", "models",
 )
+
+# devices that the generator draws, with the kit's PCell parameter prefix
+DRAWN_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 
 class TemplateError(Exception):
@@ -656,6 +664,84 @@ def read_rules(path):
     return rules
 
 
+def read_area_rules(path, rules):
+    """Rules that the kit's deck states in square microns."""
+    text = read_text(path)
+    areas = sorted({name.replace(".", "_")
+                    for name in re.findall(r'output\("([A-Za-z0-9_.]+)",\s*"[^"]*area \(µm²\)', text)})
+    if not areas:
+        raise TemplateError(f"{path} states no rule as an area in square microns")
+    # The rule table names Metal2 to Metal5 together as Mn
+    areas = {re.sub(r"^M[2-5]_", "Mn_", name) for name in areas}
+    return sorted(name for name in areas if name in rules)
+
+
+# Devices
+
+def spice_number(text, what):
+    match = re.fullmatch(r"([0-9.eE+-]+)([munpf]?)", text.strip().lower())
+    if not match:
+        raise TemplateError(f"{what} is {text!r}, not a number")
+    scale = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[match[2]]
+    try:
+        return float(match[1]) * scale
+    except ValueError:
+        raise TemplateError(f"{what} is {text!r}, not a number") from None
+
+
+def read_model_names(paths):
+    """MOS sub-circuits (d g s b) of the kit's model libraries, with their own W floor."""
+    models = {}
+    for path in paths:
+        for match in re.finditer(r"^\.subckt\s+(\S+)\s+d\s+g\s+s\s+b\s*\n((?:\+.*\n)*)", read_text(path),
+                                 re.MULTILINE | re.IGNORECASE):
+            wmin = re.search(r"\bwmin=(\S+)", match[2])
+            models[match[1]] = spice_number(wmin[1], f"{path}: wmin of {match[1]}") * 1e6 if wmin else 0.0
+    if not models:
+        raise TemplateError(f"no MOS sub-circuit in {', '.join(str(path) for path in paths)}")
+    return models
+
+
+def read_magic_minimums(path, model):
+    match = re.search(r"proc sg13g2::" + re.escape(model) + r"_defaults \{\} \{\s*return \{([^}]*)\}", read_text(path))
+    if not match:
+        raise TemplateError(f"{path} has no Magic defaults for {model}")
+    words = match[1].replace("\\", " ").split()
+    values = dict(zip(words[0::2], words[1::2]))
+    try:
+        return float(values["wmin"]), float(values["lmin"])
+    except (KeyError, ValueError):
+        raise TemplateError(f"{path}: the Magic defaults of {model} give no numeric wmin and lmin") from None
+
+
+def read_device_limits(paths):
+    """Size limits of every drawn device type, the tightest of the generators and the models."""
+    models = read_model_names([paths["models_lv"], paths["models_hv"]])
+    try:
+        params = json.loads(read_text(paths["pcell_tech"]))["techParams"]
+    except (json.JSONDecodeError, KeyError, TypeError):
+        raise TemplateError(f"{paths['pcell_tech']} has no techParams table") from None
+    limits = {"mos": sorted(models)}
+    for model, prefix in DRAWN_MODELS.items():
+        if model not in models:
+            raise TemplateError(f"the kit's model libraries have no {model}")
+        try:
+            pcell = {key: spice_number(params[f"{prefix}_{key}"], f"{prefix}_{key}") * 1e6
+                     for key in ("minW", "maxW", "minL", "maxL")}
+            nf_max = int(params[f"{prefix}_maxNG"])
+        except (KeyError, ValueError):
+            raise TemplateError(f"{paths['pcell_tech']} lacks the size limits of {prefix}") from None
+        magic_w, magic_l = read_magic_minimums(paths["magic_fet"], model)
+        limits[model] = {
+            "finger_w_min": round(max(pcell["minW"], magic_w, models[model]), 6),
+            "finger_w_max": round(pcell["maxW"], 6),
+            "l_min": round(max(pcell["minL"], magic_l), 6),
+            "l_max": round(pcell["maxL"], 6),
+            "nf_max": nf_max,
+        }
+    return limits
+
+
 # Template
 
 def generate(progress=print, pdk_root=None, flow_home=None, **overrides):
@@ -704,7 +790,12 @@ def generate(progress=print, pdk_root=None, flow_home=None, **overrides):
 
     # Copy rules
     rules = read_rules(paths["rules"])
-    progress(f"rules: {len(rules)} from {paths['rules'].name}")
+    areas = read_area_rules(paths["drc_deck"], rules)
+    progress(f"rules: {len(rules)} from {paths['rules'].name}, of which {len(areas)} areas")
+
+    # Read device limits
+    models = read_device_limits(paths)
+    progress(f"models: {', '.join(models['mos'])}; drawn: {', '.join(DRAWN_MODELS)}")
 
     return {
         "sources": {key: str(path) for key, path in paths.items()} | {"cell": cell.name},
@@ -718,6 +809,8 @@ def generate(progress=print, pdk_root=None, flow_home=None, **overrides):
         "pins": pins,
         "tracks": {"lef": lef, "make_tracks": make_tracks},
         "rules": rules,
+        "rule_units": {"area_um2": areas},
+        "models": models,
     }
 
 
