@@ -27,7 +27,7 @@ template: $(STAMP)
 	$(RUN) -m whichfirst.template --out tech/template.toml
 
 gds: $(STAMP) $(CELLS:%=build/gds/%.gds)
-build/gds/%.gds: cells/$$*/sizing.py cells/$$*/layout.py cells/$$*/$$*.cdl tech/template.toml whichfirst/layout.py whichfirst/devices.py | $(STAMP)
+build/gds/%.gds: cells/$$*/sizing.py cells/$$*/layout.py cells/$$*/$$*.cdl tech/template.toml $(wildcard whichfirst/layout/*.py) whichfirst/recipe.py whichfirst/devices.py | $(STAMP)
 	$(RUN) -m whichfirst.layout $*
 
 lef: $(CELLS:%=build/lef/%.lef)

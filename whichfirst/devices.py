@@ -7,11 +7,21 @@ import os
 import shutil
 import subprocess
 import sys
+import traceback
 from pathlib import Path
+
+from whichfirst import template
 
 MAGIC = "magic"
 KLAYOUT = "klayout"
 KIT_TYPES = ("sg13_lv_nmos", "sg13_lv_pmos")
+MARK = "whichfirst:"
+
+# Magic's generator snaps sizes to this grid
+GRID_UM = 0.005
+
+# a Magic or KLayout run takes seconds; this only ends a hung tool
+HANG_GUARD = 600
 
 # Magic draws diffusion, poly, contacts and first metal only; the assembly adds the rest
 MAGIC_OPTIONS = ("guard 0 doports 0 full_metal 0 viasrc 0 viadrn 0 viagate 0 "
@@ -35,34 +45,86 @@ def kit_root():
     return kit
 
 
-def load_sizing(cell, cells_dir="cells"):
+def execute(path):
+    """Run a sizing table and return its DEVICES."""
+    spec = importlib.util.spec_from_file_location(f"sizing_{path.parent.name}", path)
+    module = importlib.util.module_from_spec(spec)
+    try:
+        spec.loader.exec_module(module)
+    except SyntaxError as error:
+        raise DeviceError(f"{path}:{error.lineno}: syntax error: {error.msg}") from None
+    except Exception as error:
+        line = next((frame.lineno for frame in reversed(traceback.extract_tb(error.__traceback__))
+                     if frame.filename == str(path)), "?")
+        raise DeviceError(f"{path}:{line}: {type(error).__name__}: {error}") from None
+    unknown = sorted(name for name in vars(module) if name.isupper() and name != "DEVICES")
+    if unknown:
+        raise DeviceError(f"{path}: {unknown[0]}: unknown key; a sizing table defines DEVICES only")
+    return getattr(module, "DEVICES", None)
+
+
+def load_sizing(cell, cells_dir="cells", tech=None):
+    """The sizing table, each device checked against the kit's limits."""
     path = Path(cells_dir) / cell / "sizing.py"
     if not path.is_file():
         raise DeviceError(f"{cell}: no sizing table at {path}")
-    spec = importlib.util.spec_from_file_location(f"sizing_{cell}", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    devices = getattr(module, "DEVICES", None)
-    if not devices:
-        raise DeviceError(f"{cell}: {path} defines no DEVICES")
+    devices = execute(path)
+    if not devices or not isinstance(devices, (list, tuple)):
+        raise DeviceError(f"{path}: DEVICES: missing or empty")
+    limits = (tech or template.load())["models"]
     for device in devices:
-        check_device(cell, device)
+        check_device(path, device, limits)
     names = [device["name"] for device in devices]
-    if len(set(names)) != len(names):
-        raise DeviceError(f"{cell}: device names repeat in {path}")
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise DeviceError(f"{path}: DEVICES: {', '.join(twice)} named more than once")
     return devices
 
 
-def check_device(cell, device):
+def number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def check_device(path, device, limits):
+    """One row of the sizing table against the kit's models and generator limits."""
+    if not isinstance(device, dict):
+        raise DeviceError(f"{path}: DEVICES: {device!r} is not a dict")
+    name = device.get("name", "?")
+    where = f"{path}: DEVICES: {name}"
     missing = {"name", "type", "w", "l", "nf"} - set(device)
     if missing:
-        raise DeviceError(f"{cell}: device {device.get('name', '?')} lacks {', '.join(sorted(missing))}")
+        raise DeviceError(f"{where} lacks {', '.join(sorted(missing))}")
+    unknown = set(device) - {"name", "type", "w", "l", "nf", "m"}
+    if unknown:
+        raise DeviceError(f"{where} has unknown fields {', '.join(sorted(unknown))}")
+    if device["type"] not in limits["mos"]:
+        raise DeviceError(f"{where} has model {device['type']}, which the kit does not have")
     if device["type"] not in KIT_TYPES:
-        raise DeviceError(f"{cell}: device {device['name']} has type {device['type']}, "
-                          f"not one of {', '.join(KIT_TYPES)}")
-    if device["nf"] != 1:
-        raise DeviceError(f"{cell}: device {device['name']} has {device['nf']} fingers; "
-                          "the column placer takes one finger a device, so draw two devices")
+        raise DeviceError(f"{where} has model {device['type']}; the library draws only {', '.join(KIT_TYPES)}")
+    kind = limits[device["type"]]
+    nf, m = device["nf"], device.get("m", 1)
+    if isinstance(nf, bool) or not isinstance(nf, int) or not 1 <= nf <= kind["nf_max"]:
+        raise DeviceError(f"{where} has nf {nf!r}; the kit takes a whole number from 1 to {kind['nf_max']}")
+    if m != 1:
+        raise DeviceError(f"{where} has m {m!r}; the column placer draws m = 1, so list the devices apart")
+    for key in ("w", "l"):
+        if not number(device[key]):
+            raise DeviceError(f"{where} has {key} {device[key]!r}, not a number in um")
+    finger = device["w"] / nf
+    if not kind["finger_w_min"] <= finger <= kind["finger_w_max"]:
+        raise DeviceError(f"{where} has W {device['w']} um in {nf} finger{'s' if nf > 1 else ''}, "
+                          f"{finger:g} um each; the kit takes {kind['finger_w_min']} to {kind['finger_w_max']} um "
+                          "a finger")
+    if not kind["l_min"] <= device["l"] <= kind["l_max"]:
+        raise DeviceError(f"{where} has L {device['l']} um; the kit takes {kind['l_min']} to {kind['l_max']} um")
+    grid = GRID_UM
+    if abs(finger / grid - round(finger / grid)) > 1e-6 or abs(device["l"] / grid - round(device["l"] / grid)) > 1e-6:
+        raise DeviceError(f"{where}: W a finger ({finger:g} um) and L ({device['l']} um) must be whole "
+                          f"{grid} um steps")
+
+
+def finger_width(device):
+    return round(device["w"] / device["nf"], 6)
 
 
 def magic_script(devices, folder):
@@ -72,31 +134,64 @@ def magic_script(devices, folder):
         lines += [
             f"load {device['name']} -force",
             "box 0 0 0 0",
+            f"puts \"{MARK} begin {device['name']}\"",
             f"magic::gencell sg13g2::{device['type']} {device['name']}_dev "
-            f"w {device['w']} l {device['l']} nf {device['nf']} m 1 {MAGIC_OPTIONS}",
+            f"w {finger_width(device)} l {device['l']} nf {device['nf']} m 1 {MAGIC_OPTIONS}",
+            f"puts \"{MARK} end {device['name']}\"",
             f"gds write {out}",
         ]
     lines.append("quit -noprompt")
     return "\n".join(lines) + "\n"
 
 
+def generator_messages(log):
+    """What Magic printed while each device's generator ran, device by device."""
+    messages, current = {}, None
+    for line in Path(log).read_text(errors="replace").splitlines():
+        if line.startswith(f"{MARK} begin "):
+            current = line.split()[-1]
+            messages[current] = []
+        elif line.startswith(f"{MARK} end "):
+            current = None
+        elif current is not None and line.strip():
+            messages[current].append(line.strip())
+    return messages
+
+
 def run_magic(devices, folder):
+    """Draw every device in one Magic run; return the GDS drawn and why the others were not."""
     rcfile = kit_root() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
     if not shutil.which(MAGIC):
-        raise DeviceError("magic is not on PATH")
+        raise DeviceError(f"{MAGIC} is not on PATH; install Magic 8.3, or draw with the kit's PCells "
+                          "through --generator klayout")
     script = folder / "devices.tcl"
     script.write_text(magic_script(devices, folder))
     log = folder / "magic.log"
     with open(log, "w") as out:
-        result = subprocess.run([MAGIC, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
-                                stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                cwd=folder, timeout=600)
-    drawn = {device["name"]: folder / f"{device['name']}.gds" for device in devices}
-    missing = [name for name, path in drawn.items() if not path.is_file()]
-    if result.returncode != 0 or missing:
-        raise DeviceError(f"Magic drew no GDS for {', '.join(missing) or 'some devices'} "
-                          f"(exit {result.returncode}); see {log}")
-    return drawn
+        try:
+            result = subprocess.run([MAGIC, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
+                                    stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                    cwd=folder, timeout=HANG_GUARD)
+        except subprocess.TimeoutExpired:
+            raise DeviceError(f"Magic ran past {HANG_GUARD} s, far beyond its usual few seconds; see {log}") from None
+    messages = generator_messages(log)
+
+    # a size that the generator changed would give a device other than the one in the schematic
+    for name, lines in messages.items():
+        finished = f"{MARK} end {name}" in log.read_text(errors="replace")
+        if lines and finished:
+            raise DeviceError(f"Magic's generator warned on {name}: {'; '.join(lines)}; see {log}")
+
+    drawn, failed = {}, {}
+    for device in devices:
+        path = folder / f"{device['name']}.gds"
+        if path.is_file():
+            drawn[device["name"]] = path
+        elif device["name"] in messages:
+            failed[device["name"]] = "; ".join(messages[device["name"]]) or f"Magic exit {result.returncode}"
+        else:
+            failed[device["name"]] = f"Magic stopped before this device (exit {result.returncode})"
+    return drawn, failed
 
 
 def klayout_script(devices, folder):
@@ -131,8 +226,11 @@ def run_klayout(devices, folder):
     env = dict(os.environ, KLAYOUT_PATH=str(tech), KLAYOUT_HOME=str(folder / "klayout_home"))
     log = folder / "klayout.log"
     with open(log, "w") as out:
-        result = subprocess.run([KLAYOUT, "-zz", "-r", str(script)], stdout=out, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL, env=env, cwd=folder, timeout=600)
+        try:
+            result = subprocess.run([KLAYOUT, "-zz", "-r", str(script)], stdout=out, stderr=subprocess.STDOUT,
+                                    stdin=subprocess.DEVNULL, env=env, cwd=folder, timeout=HANG_GUARD)
+        except subprocess.TimeoutExpired:
+            raise DeviceError(f"KLayout ran past {HANG_GUARD} s, far beyond its usual few seconds; see {log}") from None
     drawn = {device["name"]: folder / f"{device['name']}.gds" for device in devices}
     missing = [name for name, path in drawn.items() if not path.is_file()]
     if result.returncode != 0 or missing:
@@ -141,25 +239,26 @@ def run_klayout(devices, folder):
     return drawn
 
 
-def generate(cell, folder, generator="magic", cells_dir="cells"):
-    """Draw every device of a cell; return {name: (gds path, generator)}."""
-    devices = load_sizing(cell, cells_dir)
+def generate(cell, folder, generator="magic", cells_dir="cells", tech=None):
+    """Draw every device of a cell; return the sizing table and {name: (gds path, generator)}."""
+    devices = load_sizing(cell, cells_dir, tech)
     folder = Path(folder).resolve()
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    drawn = {}
-    if generator == "magic":
-        try:
-            drawn = {name: (path, "magic:sg13g2::" + type_of(devices, name))
-                     for name, path in run_magic(devices, folder).items()}
-        except DeviceError as error:
-            print(f"{cell}: Magic failed ({error}); falling back to KLayout PCells", flush=True)
-    elif generator != "klayout":
+    if generator not in ("magic", "klayout"):
         raise DeviceError(f"unknown device generator {generator}")
-    if not drawn:
-        drawn = {name: (path, "klayout:SG13_dev." + PCELLS[type_of(devices, name)])
-                 for name, path in run_klayout(devices, folder).items()}
+    drawn, left = {}, devices
+    if generator == "magic":
+        paths, failed = run_magic(devices, folder)
+        drawn = {name: (path, "magic:sg13g2::" + type_of(devices, name)) for name, path in paths.items()}
+        for name, reason in failed.items():
+            print(f"{cell}: Magic could not draw {name} ({reason}); drawing it with the kit's KLayout PCell",
+                  flush=True)
+        left = [device for device in devices if device["name"] in failed]
+    if left:
+        drawn |= {name: (path, "klayout:SG13_dev." + PCELLS[type_of(devices, name)])
+                  for name, path in run_klayout(left, folder).items()}
     return devices, drawn
 
 
@@ -190,7 +289,7 @@ def main(argv=None):
     try:
         devices, drawn = generate(args.cell, Path(args.build) / "devices" / args.cell, args.generator)
         write_report(args.cell, devices, drawn, args.report or f"reports/devices/{args.cell}.csv")
-    except DeviceError as error:
+    except (DeviceError, template.TemplateError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"{args.cell}: {len(devices)} devices drawn")

@@ -1,0 +1,28 @@
+# Pin shapes and labels
+
+from whichfirst.layout.placement import device_x, node_pair, pad_of
+from whichfirst.layout.wiring import stub
+
+
+def extent(assembly, pin, where):
+    """x and the lowest and highest y of a pin bar."""
+    rule = assembly.rule
+    if where.kind == "column":
+        return (device_x(assembly, where.column), assembly.level_y[0] - rule.pad_height() // 2,
+                assembly.level_y[-1] + rule.pad_height() // 2)
+    if where.kind == "pad":
+        # a pin on one gate contact of a split column
+        level = pad_of(assembly, where.column)[0 if where.row == "p" else 1]
+        y0 = assembly.level_y[level] - rule.pad_height() // 2
+        return device_x(assembly, where.column), y0, y0 + rule.pad_height()
+    p, n = node_pair(assembly, assembly.pin_slots[pin])
+    return p.x, stub(assembly, n).top - rule.M1_a, stub(assembly, p).bottom + rule.M1_a
+
+
+def draw(assembly):
+    canvas, width = assembly.canvas, assembly.rule.metal_pad_width()
+    for pin, where in assembly.recipe.pins.items():
+        x, y0, y1 = extent(assembly, pin, where)
+        canvas.box("Metal1", x - width // 2, y0, x + width - width // 2, y1, pin)
+        canvas.box("Metal1_pin", x - width // 2, y0, x + width - width // 2, y1)
+        canvas.text("Metal1_text", pin, x, (y0 + y1) // 2)

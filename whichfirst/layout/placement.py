@@ -1,0 +1,233 @@
+# Placement of columns and boundaries
+
+from dataclasses import dataclass
+
+from whichfirst.layout.diffusion import crosses, joined
+from whichfirst.layout.rules import LayoutError
+
+
+@dataclass
+class Slot:
+    kind: str                 # boundary or column
+    index: object             # (chain, k) of a boundary, column number of a column
+    x: int = 0
+
+
+# queries
+
+def node_pair(assembly, slot):
+    chain, k = slot.index
+    return assembly.chain_nodes[chain]["p"][k], assembly.chain_nodes[chain]["n"][k]
+
+
+def device_x(assembly, column):
+    return assembly.column_slots[column].x
+
+
+def device_y(assembly, name):
+    """Activ of the N row rests on its lowest edge and the P row hangs from its highest."""
+    if assembly.devices[name]["type"].endswith("pmos"):
+        return assembly.p_top - assembly.parts[name].w
+    return assembly.n_bottom
+
+
+def length(assembly, column):
+    p_name, n_name = assembly.recipe.columns[column]
+    if assembly.parts[p_name].l != assembly.parts[n_name].l:
+        raise LayoutError(f"{assembly.cell}: {p_name} and {n_name} share a column but not a gate length")
+    return assembly.parts[p_name].l
+
+
+def pad_of(assembly, column):
+    return assembly.recipe.pads.get(column)
+
+
+def bridged(assembly, column):
+    return any(column in bridge[:2] for bridge in assembly.recipe.bridges)
+
+
+def bridge_at(assembly, slot):
+    """The bridge over a boundary between its two columns."""
+    if slot.kind != "boundary":
+        return None
+    chain, k = slot.index
+    for left, right, level in assembly.recipe.bridges:
+        if assembly.boundaries_of[right][0] is slot and left == right - 1:
+            return (left, right, level)
+    return None
+
+
+def pin_at(assembly, slot):
+    return next((pin for pin, where in assembly.pin_slots.items() if where is slot), None)
+
+
+def column_pin(assembly, column):
+    return next((pin for pin, where in assembly.recipe.pins.items()
+                 if where.kind == "column" and where.column == column), None)
+
+
+# rows
+
+def rows_y(assembly):
+    tech, rule = assembly.tech, assembly.rule
+    taps, psd = tech["taps"], tech["psd"]
+    assembly.n_bottom = max(rule.to_dbu(taps["VSS"]["y1"]) + rule.Gat_d + rule.Gat_c,
+                            rule.to_dbu(psd["tap"]["y1"]) + rule.pSD_j)
+    assembly.p_top = min(rule.to_dbu(taps["VDD"]["y0"]) - rule.Gat_d - rule.Gat_c,
+                         rule.to_dbu(psd["pmos"]["y1"]) - rule.pSD_i)
+
+
+# slots
+
+def slots(assembly):
+    """Boundaries and columns, left to right; a break is two neighbouring boundaries."""
+    assembly.sequence, assembly.column_slots, assembly.boundaries_of = [], {}, {}
+    column = 0
+    for chain, rows in enumerate(assembly.chain_nodes):
+        previous = None
+        for k in range(len(rows["p"])):
+            boundary = Slot("boundary", (chain, k))
+            assembly.sequence.append(boundary)
+            if previous is not None:
+                assembly.boundaries_of[column - 1] = (previous[0], boundary)
+            if k < len(rows["p"]) - 1:
+                slot = Slot("column", column)
+                assembly.sequence.append(slot)
+                assembly.column_slots[column] = slot
+                previous = (boundary,)
+                column += 1
+    assembly.pin_slots = {pin: pin_boundary(assembly, pin, where) for pin, where in assembly.recipe.pins.items()
+                          if where.kind == "boundary"}
+
+
+def pin_boundary(assembly, pin, where):
+    name = assembly.recipe.columns[where.column][0 if where.row == "p" else 1]
+    for slot in assembly.boundaries_of[where.column]:
+        p, n = node_pair(assembly, slot)
+        node = p if where.row == "p" else n
+        if node.net == pin:
+            if not joined(p, n):
+                raise LayoutError(f"{assembly.recipe.path}: PINS: pin {pin} at {name} needs a contact of {pin} "
+                                  "in both rows of that boundary")
+            return slot
+    raise LayoutError(f"{assembly.recipe.path}: PINS: {name} has no {pin} contact beside it")
+
+
+# spacing
+
+def middle_metal(assembly, slot):
+    """Half width of the first metal that a boundary carries between the rows, or 0."""
+    rule = assembly.rule
+    if slot.kind != "boundary":
+        return 0
+    if pin_at(assembly, slot):
+        return rule.metal_pad_width() // 2
+    p, n = node_pair(assembly, slot)
+    if joined(p, n) or crosses(p) or crosses(n):
+        return rule.landing() // 2
+    if bridge_at(assembly, slot):
+        return rule.metal_pad_width() // 2
+    return 0
+
+
+def column_metal(assembly, column):
+    if pad_of(assembly, column) is not None or column_pin(assembly, column):
+        return assembly.rule.metal_pad_width() // 2
+    return 0
+
+
+def spacing(assembly, left, right):
+    """Least centre distance between two neighbouring slots."""
+    rule = assembly.rule
+    if left.kind == "boundary" and right.kind == "boundary":
+        needed = rule.Cnt_a + 2 * rule.Cnt_c + rule.Act_b
+        metal = middle_metal(assembly, left) + middle_metal(assembly, right)
+        return max(needed, metal + rule.M1_b if metal else 0)
+    if left.kind == "column" and right.kind == "column":
+        return column_spacing(assembly, left.index, right.index)
+    boundary, column = (left, right) if left.kind == "boundary" else (right, left)
+    needed = 0
+    for node in node_pair(assembly, boundary):
+        if node.kind == "open":
+            continue
+        needed = max(needed, rule.Cnt_a // 2 + rule.Cnt_f + length(assembly, column.index) // 2)
+        widths = {assembly.parts[name].w for name in node.devices}
+        here = assembly.recipe.columns[column.index][0 if node.row == "p" else 1]
+        if len(widths) > 1 and assembly.parts[here].w < max(widths):
+            # the wider diffusion must clear the narrower device's gate poly
+            needed = max(needed, rule.Cnt_a // 2 + rule.Cnt_c + rule.Gat_d + length(assembly, column.index) // 2)
+    metal = middle_metal(assembly, boundary)
+    pad = column_metal(assembly, column.index)
+    if metal and pad and not (bridge_at(assembly, boundary) and bridged(assembly, column.index)):
+        needed = max(needed, metal + rule.M1_b + pad)
+    return needed
+
+
+def column_spacing(assembly, left, right):
+    rule = assembly.rule
+    half_poly = [length(assembly, left) // 2, length(assembly, right) // 2]
+    if bridged(assembly, left) and bridged(assembly, right):
+        return rule.Cnt_a + 2 * rule.Cnt_f + sum(half_poly)
+    for k, column in enumerate((left, right)):
+        if pad_of(assembly, column) is not None and not bridged(assembly, column):
+            half_poly[k] = max(half_poly[k], rule.pad_width() // 2)
+    needed = sum(half_poly) + rule.Gat_b
+    if column_metal(assembly, left) and column_metal(assembly, right):
+        needed = max(needed, column_metal(assembly, left) + column_metal(assembly, right) + rule.M1_b)
+    return needed
+
+
+# x placement
+
+def stub_half(assembly):
+    return max(box.width() for part in assembly.parts.values()
+               for side in ("left", "right") for box in part.metal[side]) // 2
+
+
+def margin(assembly):
+    """Least distance from a cell side to the centre of an end contact."""
+    rule = assembly.rule
+    psd = min(rule.to_dbu(part["extension_left"]) for part in assembly.tech["psd"].values())
+    activ = max(rule.Act_b // 2, rule.pSD_c - psd)
+    return max(rule.Cnt_a // 2 + rule.Cnt_c + activ, stub_half(assembly) + rule.M1_b // 2)
+
+
+def shift_ends(assembly):
+    """Move a row's end contact outward where its supply crosses the other row."""
+    rule = assembly.rule
+    boundaries = [slot for slot in assembly.sequence if slot.kind == "boundary"]
+    for slot in boundaries:
+        p, n = node_pair(assembly, slot)
+        for node, other in ((p, n), (n, p)):
+            if not crosses(node) or other.kind == "open" or other.shift or node.shift:
+                continue
+            if slot not in (boundaries[0], boundaries[-1]):
+                raise LayoutError(f"{assembly.cell}: {node.net} in the {node.row} row crosses the other row "
+                                  "inside the cell; put that device at a cell end")
+            outward = -1 if slot is boundaries[0] else 1
+            other.shift = outward * (stub_half(assembly) + rule.M1_b + rule.M1_a // 2)
+
+
+def end_shift(assembly, slot):
+    return max(abs(node.shift) for node in node_pair(assembly, slot))
+
+
+def place(assembly):
+    rule, sequence = assembly.rule, assembly.sequence
+    shift_ends(assembly)
+    sequence[0].x = rule.snap_up(margin(assembly) + end_shift(assembly, sequence[0]))
+    for k in range(1, len(sequence)):
+        slot = sequence[k]
+        x = sequence[k - 1].x + spacing(assembly, sequence[k - 1], slot)
+        if k >= 2 and sequence[k - 2].kind == slot.kind == "column":
+            x = max(x, sequence[k - 2].x + spacing(assembly, sequence[k - 2], slot))
+        slot.x = rule.snap_up(x)
+    for k, slot in enumerate(sequence):
+        if slot.kind == "boundary" and all(node.kind == "open" for node in node_pair(assembly, slot)):
+            slot.x = rule.snap_up((sequence[k - 1].x + sequence[k + 1].x) // 2)
+    right = sequence[-1].x + end_shift(assembly, sequence[-1]) + margin(assembly)
+    assembly.width = -(-right // assembly.site) * assembly.site
+    for slot in sequence:
+        if slot.kind == "boundary":
+            for node in node_pair(assembly, slot):
+                node.x = slot.x + node.shift

@@ -1,0 +1,194 @@
+# Contacts, wiring levels and wires
+
+import klayout.db as db
+
+from whichfirst.layout.diffusion import NATURAL_RAIL, contact_centre, crosses, joined
+from whichfirst.layout.gates import gate_net, gate_pads
+from whichfirst.layout.placement import device_x, device_y, node_pair
+from whichfirst.layout.rules import LayoutError
+
+
+# contact stubs
+
+def stretched(assembly, stub, row):
+    """A contact stub grown away from its rail to meet the first-metal area rule."""
+    need = assembly.rule.area_height(stub.width())
+    if stub.height() >= need:
+        return stub
+    grow = need - stub.height()
+    if row == "n":
+        return db.Box(stub.left, stub.bottom, stub.right, stub.top + grow)
+    return db.Box(stub.left, stub.bottom - grow, stub.right, stub.top)
+
+
+def merged(boxes):
+    found = db.Box()
+    for box in boxes:
+        found += box
+    return found
+
+
+def stub(assembly, node):
+    """First-metal box of a contacted node, in cell coordinates."""
+    part = assembly.parts[node.keeper]
+    column = assembly.column_of[node.keeper]
+    side = "left" if node.x < device_x(assembly, column) else "right"
+    x = node.x - contact_centre(assembly, part, side)
+    return stretched(assembly, merged(part.metal[side]).moved(x, device_y(assembly, node.keeper)), node.row)
+
+
+def stub_extent(assembly, row):
+    """Highest N contact metal and lowest P contact metal."""
+    edges = []
+    for column in assembly.recipe.columns:
+        name = column[0] if row == "p" else column[1]
+        for side in ("left", "right"):
+            box = merged(assembly.parts[name].metal[side])
+            if box.empty():
+                continue
+            box = stretched(assembly, box.moved(0, device_y(assembly, name)), row)
+            edges.append(box.bottom if row == "p" else box.top)
+    if not edges:
+        raise LayoutError(f"{assembly.cell}: no contact metal in the {row} row")
+    return min(edges) if row == "p" else max(edges)
+
+
+# levels
+
+def levels(assembly):
+    """Horizontal wiring levels between the rows."""
+    rule = assembly.rule
+    half = rule.pad_height() // 2
+    low = stub_extent(assembly, "n") + rule.M1_b + half
+    high = stub_extent(assembly, "p") - rule.M1_b - half
+    pitch = max(rule.Mn_a + rule.Mn_b, rule.pad_height() + rule.M1_b)
+    count = (high - low) // pitch + 1
+    if count < 1:
+        raise LayoutError(f"{assembly.cell}: no room for a wiring level between the rows")
+    step = (high - low) // max(count - 1, 1)
+    step -= step % rule.grid
+    assembly.level_y = [low + k * step for k in range(count)]
+    for key, what, level in assembly.recipe.levels_named:
+        if level >= count:
+            places = ", ".join(f"{y * rule.dbu:.3f}" for y in assembly.level_y)
+            raise LayoutError(f"{assembly.recipe.path}: {key}: {what} is on level {level}, but the rows leave "
+                              f"{count} levels, 0 to {count - 1} ({places} um); the devices came from "
+                              f"{assembly.generators}")
+
+
+# contacts
+
+def draw_contacts(assembly):
+    """Stretch contact metal to rails, across the other row and between the rows."""
+    rule, canvas = assembly.rule, assembly.canvas
+    rails = assembly.tech["rails"]
+    for rows in assembly.chain_nodes:
+        for p, n in zip(rows["p"], rows["n"]):
+            for node in (p, n):
+                if node.kind == "open":
+                    continue
+                box = stub(assembly, node)
+                canvas.insert("Metal1", box, node.net)
+                if node.net == NATURAL_RAIL[node.row]:
+                    edge = rule.to_dbu(rails["VSS"]["y1"] if node.row == "n" else rails["VDD"]["y0"])
+                    canvas.box("Metal1", box.left, box.bottom if node.row == "p" else edge,
+                               box.right, edge if node.row == "p" else box.top, node.net)
+                elif crosses(node):
+                    edge = rule.to_dbu(rails["VDD"]["y0"] if node.row == "n" else rails["VSS"]["y1"])
+                    end = box.bottom if node.row == "n" else box.top
+                    canvas.centred("Metal1", node.x, (edge + end) // 2, rule.M1_a, abs(edge - end), node.net)
+            if joined(p, n):
+                top, bottom = stub(assembly, p), stub(assembly, n)
+                width = rule.metal_pad_width() if boundary_pin(assembly, p) else rule.M1_a
+                canvas.box("Metal1", p.x - width // 2, bottom.top - rule.M1_a, p.x + width - width // 2,
+                           top.bottom + rule.M1_a, p.net)
+
+
+def boundary_pin(assembly, node):
+    return any(node in node_pair(assembly, slot) for slot in assembly.pin_slots.values())
+
+
+# wires between the rows
+
+def anchors(assembly, net, level):
+    """Places where a middle wire of a net meets first metal at a level."""
+    found = []
+    for column in range(len(assembly.recipe.columns)):
+        if (net, level) in gate_pads(assembly, column):
+            found.append(device_x(assembly, column))
+    for left, right, bridge_level in assembly.recipe.bridges:
+        if bridge_level == level and gate_net(assembly, assembly.recipe.columns[left][0]) == net:
+            found.append((device_x(assembly, left) + device_x(assembly, right)) // 2)
+    for slot in assembly.sequence:
+        if slot.kind == "boundary":
+            p, n = node_pair(assembly, slot)
+            if joined(p, n) and p.net == net:
+                found.append(p.x)
+    for pin, where in assembly.recipe.pins.items():
+        if pin == net and where.kind == "column":
+            found.append(device_x(assembly, where.column))
+    return sorted(set(found))
+
+
+def draw_middle(assembly):
+    """Wires between the rows, on Metal1 or Metal2."""
+    rule = assembly.rule
+    for wire in assembly.recipe.wires:
+        xs = anchors(assembly, wire.net, wire.level)
+        y = assembly.level_y[wire.level]
+        if len(xs) < 2:
+            raise LayoutError(f"{assembly.recipe.path}: WIRES: wire {wire.net} on level {wire.level} meets "
+                              f"{len(xs)} gate contact{'s' if len(xs) != 1 else ''}, pin or joined contact of "
+                              f"{wire.net} there and needs two")
+        if wire.layer == "Metal1":
+            assembly.canvas.box("Metal1", xs[0], y - rule.M1_a // 2, xs[-1], y + rule.M1_a // 2, wire.net)
+            continue
+        metal2_run(assembly, xs, y, wire.net)
+
+
+def metal2_run(assembly, xs, y, net):
+    rule = assembly.rule
+    end = rule.V1_a // 2 + rule.V1_c1
+    assembly.canvas.box("Metal2", xs[0] - end, y - rule.Mn_a // 2, xs[-1] + end, y + rule.Mn_a // 2, net)
+    for x in xs:
+        via(assembly, x, y, net)
+
+
+def via(assembly, x, y, net):
+    rule = assembly.rule
+    assembly.canvas.centred("Via1", x, y, rule.V1_a, rule.V1_a)
+    assembly.canvas.centred("Metal1", x, y, rule.landing(), rule.landing(), net)
+
+
+# wires inside a row
+
+def draw_row_wires(assembly):
+    """Second-metal wires inside a row, such as the midpoints of a stack; each takes its own track."""
+    rule = assembly.rule
+    pitch = rule.Mn_a + rule.Mn_b
+    taken = {"p": [], "n": []}
+    for net, row in assembly.recipe.row_wires:
+        nodes = [node for rows in assembly.chain_nodes for node in rows[row]
+                 if node.net == net and node.kind != "open"]
+        if len(nodes) < 2:
+            raise LayoutError(f"{assembly.recipe.path}: ROW_WIRES: wire {net} meets {len(nodes)} contact"
+                              f"{'s' if len(nodes) != 1 else ''} of {net} in the {row} row and needs two")
+        stubs = [stub(assembly, node) for node in nodes]
+        xs = sorted(node.x for node in nodes)
+        reach = rule.V1_a // 2 + rule.V1_c1 + rule.Mn_b
+        track = 0
+        while any(track == other and xs[0] - reach < right and left < xs[-1] + reach
+                  for other, left, right in taken[row]):
+            track += 1
+        landing = rule.landing()
+        if row == "n":
+            y = max(box.bottom for box in stubs) + landing // 2 + track * pitch
+            inside = y + landing // 2 <= min(box.top for box in stubs)
+        else:
+            y = min(box.top for box in stubs) - landing // 2 - track * pitch
+            inside = y - landing // 2 >= max(box.bottom for box in stubs)
+        if not inside:
+            raise LayoutError(f"{assembly.recipe.path}: ROW_WIRES: wire {net} needs track {track} of the {row} "
+                              f"row, which leaves its contacts; move the wires that it crosses")
+        taken[row].append((track, xs[0], xs[-1]))
+        metal2_run(assembly, xs, y, net)

@@ -1,0 +1,307 @@
+# Layout recipe reader
+
+import importlib.util
+import traceback
+from dataclasses import dataclass, field
+from pathlib import Path
+
+BREAK = "break"
+ROWS = ("p", "n")
+SUPPLIES = ("VDD", "VSS")
+LAYERS = ("Metal1", "Metal2")
+KEYS = {
+    "COLUMNS": "P and N device of each column, left to right, with BREAK between chains of diffusion",
+    "PADS": "gate contact level of a device, {device: level}",
+    "BRIDGES": "one gate contact shared by two neighbouring columns, (left device, right device, level)",
+    "WIRES": "wire between the rows, (net, level) or (net, level, layer)",
+    "ROW_WIRES": "Metal2 wire inside a row, (net, row)",
+    "PINS": "pin of each signal port, {port: device}",
+    "LEFT": "net on the left of the first device of a row, {device: net}",
+}
+REQUIRED = ("COLUMNS", "PADS", "PINS")
+
+
+class RecipeError(RuntimeError):
+    pass
+
+
+@dataclass
+class Pin:
+    kind: str                 # column, pad or boundary
+    column: int
+    row: str = ""
+    side: str = ""            # left or right of the device, for a boundary pin
+
+
+@dataclass
+class Wire:
+    net: str
+    level: int
+    layer: str
+
+
+@dataclass
+class Recipe:
+    path: Path
+    columns: list             # (P finger, N finger) of each column, all chains in order
+    chain_ends: list          # column index after the last column of each chain
+    pads: dict                # column: level, or (P level, N level) for a split gate
+    bridges: list             # (left column, right column, level)
+    wires: list
+    row_wires: list           # (net, row)
+    pins: dict
+    left: dict                # finger: net
+    levels_named: list = field(default_factory=list)   # (key, what, level) of every level used
+
+    def chains(self):
+        start = 0
+        for end in self.chain_ends:
+            yield self.columns[start:end]
+            start = end
+
+
+def finger_names(devices):
+    """{finger name: (device, finger index)}; a device of nf fingers gives NAME.0 to NAME.(nf-1)."""
+    names = {}
+    for name, device in devices.items():
+        if device["nf"] == 1:
+            names[name] = (name, 0)
+        else:
+            for k in range(device["nf"]):
+                names[f"{name}.{k}"] = (name, k)
+    return names
+
+
+class Reader:
+    """Checks the recipe's values against the schematic and resolves names to columns."""
+
+    def __init__(self, path, schematic):
+        self.path = path
+        self.schematic = schematic
+        self.devices = schematic["devices"]
+        self.fingers = finger_names(self.devices)
+        self.nets = {net for device in self.devices.values() for net in (device["d"], device["g"], device["s"])}
+        self.nets |= set(schematic["ports"])
+
+    def fail(self, key, problem):
+        raise RecipeError(f"{self.path}: {key}: {problem}")
+
+    def finger(self, key, reference):
+        if not isinstance(reference, str):
+            self.fail(key, f"{reference!r} is not a device name")
+        if reference in self.fingers:
+            return reference
+        device = self.devices.get(reference.split(".")[0])
+        if device is not None and device["nf"] > 1:
+            self.fail(key, f"{reference} has {device['nf']} fingers; name one of them as "
+                           f"{reference.split('.')[0]}.0 to {reference.split('.')[0]}.{device['nf'] - 1}")
+        self.fail(key, f"device {reference} is not in the schematic")
+
+    def net(self, key, name):
+        if not isinstance(name, str) or name not in self.nets:
+            self.fail(key, f"net {name!r} is not in the schematic")
+        return name
+
+    def level(self, key, value, what):
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            self.fail(key, f"{what} has level {value!r}; a level is a whole number from 0")
+        self.levels_named.append((key, what, value))
+        return value
+
+    def device_of(self, finger):
+        return self.devices[self.fingers[finger][0]]
+
+    def is_pmos(self, finger):
+        return self.device_of(finger)["type"].endswith("pmos")
+
+    # columns
+
+    def columns(self, value):
+        if not isinstance(value, (list, tuple)) or not value:
+            self.fail("COLUMNS", "must be a list of (P device, N device) pairs")
+        columns, ends = [], []
+        for position, entry in enumerate(value):
+            if entry == BREAK:
+                if columns and (not ends or ends[-1] != len(columns)):
+                    ends.append(len(columns))
+                continue
+            if not isinstance(entry, (list, tuple)) or len(entry) != 2:
+                self.fail("COLUMNS", f"entry {position} is {entry!r}, not a (P device, N device) pair or BREAK")
+            p, n = (self.finger("COLUMNS", name) for name in entry)
+            if not self.is_pmos(p) or self.is_pmos(n):
+                self.fail("COLUMNS", f"column ({p}, {n}) must name a PMOS and then an NMOS")
+            columns.append((p, n))
+        if not ends or ends[-1] != len(columns):
+            ends.append(len(columns))
+        placed = [name for column in columns for name in column]
+        twice = sorted({name for name in placed if placed.count(name) > 1})
+        if twice:
+            self.fail("COLUMNS", f"{', '.join(twice)} placed more than once")
+        missing = sorted(set(self.fingers) - set(placed))
+        if missing:
+            self.fail("COLUMNS", f"the schematic's {', '.join(missing)} placed in no column")
+        self.column_of = {name: k for k, column in enumerate(columns) for name in column}
+        self.chain_of = {}
+        start = 0
+        for chain, end in enumerate(ends):
+            for k in range(start, end):
+                self.chain_of[k] = chain
+            start = end
+        self.placed = columns
+        return columns, ends
+
+    def gate(self, finger):
+        return self.device_of(finger)["g"]
+
+    def split(self, column):
+        p, n = self.placed[column]
+        return self.gate(p) != self.gate(n)
+
+    # gate contacts
+
+    def pads(self, value):
+        if not isinstance(value, dict):
+            self.fail("PADS", "must be a dict {device: level}")
+        levels = {}
+        for reference, level in value.items():
+            finger = self.finger("PADS", reference)
+            column = self.column_of[finger]
+            row = 0 if self.is_pmos(finger) else 1
+            levels.setdefault(column, [None, None])[row] = self.level("PADS", level, f"the gate contact of {finger}")
+        pads = {}
+        for column, (p_level, n_level) in levels.items():
+            p, n = self.placed[column]
+            if self.split(column):
+                if p_level is None or n_level is None:
+                    self.fail("PADS", f"{p} and {n} have gates {self.gate(p)} and {self.gate(n)}, "
+                                      "so each needs its own level")
+                pads[column] = (p_level, n_level)
+            elif p_level is not None and n_level is not None:
+                self.fail("PADS", f"{p} and {n} share gate {self.gate(p)}; give one of them a level, not both")
+            else:
+                pads[column] = p_level if p_level is not None else n_level
+        return pads
+
+    def bridges(self, value):
+        if not isinstance(value, (list, tuple)):
+            self.fail("BRIDGES", "must be a list of (left device, right device, level)")
+        bridges = []
+        for entry in value:
+            if not isinstance(entry, (list, tuple)) or len(entry) != 3:
+                self.fail("BRIDGES", f"{entry!r} is not (left device, right device, level)")
+            left, right = (self.column_of[self.finger("BRIDGES", name)] for name in entry[:2])
+            if right != left + 1 or self.chain_of[left] != self.chain_of[right]:
+                self.fail("BRIDGES", f"{entry[0]} and {entry[1]} are not in neighbouring columns of one chain")
+            nets = {self.gate(name) for name in self.placed[left] + self.placed[right]}
+            if len(nets) != 1:
+                self.fail("BRIDGES", f"{entry[0]} and {entry[1]} do not share one gate net ({', '.join(sorted(nets))})")
+            level = self.level("BRIDGES", entry[2], f"the bridge of {entry[0]} and {entry[1]}")
+            bridges.append((left, right, level))
+        return bridges
+
+    # wiring
+
+    def wires(self, value):
+        if not isinstance(value, (list, tuple)):
+            self.fail("WIRES", "must be a list of (net, level) or (net, level, layer)")
+        wires = []
+        for entry in value:
+            if not isinstance(entry, (list, tuple)) or len(entry) not in (2, 3):
+                self.fail("WIRES", f"{entry!r} is not (net, level) or (net, level, layer)")
+            net = self.net("WIRES", entry[0])
+            layer = entry[2] if len(entry) == 3 else "Metal2"
+            if layer not in LAYERS:
+                self.fail("WIRES", f"wire {net} is on layer {layer!r}, not one of {', '.join(LAYERS)}")
+            wires.append(Wire(net, self.level("WIRES", entry[1], f"wire {net}"), layer))
+        return wires
+
+    def row_wires(self, value):
+        if not isinstance(value, (list, tuple)):
+            self.fail("ROW_WIRES", "must be a list of (net, row)")
+        wires = []
+        for entry in value:
+            if not isinstance(entry, (list, tuple)) or len(entry) != 2:
+                self.fail("ROW_WIRES", f"{entry!r} is not (net, row)")
+            if entry[1] not in ROWS:
+                self.fail("ROW_WIRES", f"wire {entry[0]} is in row {entry[1]!r}, not p or n")
+            wires.append((self.net("ROW_WIRES", entry[0]), entry[1]))
+        return wires
+
+    def pins(self, value):
+        if not isinstance(value, dict):
+            self.fail("PINS", "must be a dict {port: device}")
+        pins = {}
+        for port, reference in value.items():
+            if port not in self.schematic["ports"] or port in SUPPLIES:
+                self.fail("PINS", f"{port!r} is not a signal port of the schematic")
+            finger = self.finger("PINS", reference)
+            device = self.device_of(finger)
+            column = self.column_of[finger]
+            row = "p" if self.is_pmos(finger) else "n"
+            if device["g"] == port:
+                pins[port] = Pin("pad" if self.split(column) else "column", column, row)
+            elif port in (device["s"], device["d"]):
+                pins[port] = Pin("boundary", column, row)
+            else:
+                self.fail("PINS", f"pin {port} is at {finger}, whose gate, source and drain are "
+                                  f"{device['g']}, {device['s']} and {device['d']}")
+        missing = sorted(set(self.schematic["ports"]) - set(pins) - set(SUPPLIES))
+        if missing:
+            self.fail("PINS", f"ports without a pin: {', '.join(missing)}")
+        return pins
+
+    def left(self, value):
+        if not isinstance(value, dict):
+            self.fail("LEFT", "must be a dict {device: net}")
+        left = {}
+        for reference, net in value.items():
+            finger = self.finger("LEFT", reference)
+            device = self.device_of(finger)
+            if net not in (device["s"], device["d"]):
+                self.fail("LEFT", f"{net!r} is neither the source nor the drain of {finger}")
+            left[finger] = net
+        return left
+
+
+def execute(path):
+    """Run a recipe file and return its upper-case names."""
+    spec = importlib.util.spec_from_file_location(f"recipe_{path.parent.name}", path)
+    module = importlib.util.module_from_spec(spec)
+    try:
+        spec.loader.exec_module(module)
+    except SyntaxError as error:
+        raise RecipeError(f"{path}:{error.lineno}: syntax error: {error.msg}") from None
+    except Exception as error:
+        line = next((frame.lineno for frame in reversed(traceback.extract_tb(error.__traceback__))
+                     if frame.filename == str(path)), "?")
+        raise RecipeError(f"{path}:{line}: {type(error).__name__}: {error}") from None
+    return {name: value for name, value in vars(module).items() if name.isupper()}
+
+
+def load(cell, schematic, cells_dir="cells"):
+    path = Path(cells_dir) / cell / "layout.py"
+    if not path.is_file():
+        raise RecipeError(f"{cell}: no layout recipe at {path}")
+    values = execute(path)
+    values.pop("BREAK", None)
+    reader = Reader(path, schematic)
+    for key in values:
+        if key not in KEYS:
+            reader.fail(key, f"unknown key; a recipe takes {', '.join(KEYS)}")
+    for key in REQUIRED:
+        if key not in values:
+            reader.fail(key, "missing")
+    reader.levels_named = []
+    columns, ends = reader.columns(values["COLUMNS"])
+    return Recipe(
+        path=path,
+        columns=columns,
+        chain_ends=ends,
+        pads=reader.pads(values["PADS"]),
+        bridges=reader.bridges(values.get("BRIDGES", [])),
+        wires=reader.wires(values.get("WIRES", [])),
+        row_wires=reader.row_wires(values.get("ROW_WIRES", [])),
+        pins=reader.pins(values["PINS"]),
+        left=reader.left(values.get("LEFT", {})),
+        levels_named=reader.levels_named,
+    )
