@@ -6,12 +6,28 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import klayout.db as db
+
+MATCHED = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
 
 
 class KitLvsError(RuntimeError):
     pass
+
+
+class Mismatch(NamedTuple):
+    """One circuit, pin, net, device or subcircuit that the comparison did not match."""
+    circuit: str
+    kind: str
+    layout: str | None
+    schematic: str | None
+    status: str
+
+    def __str__(self):
+        return (f"{self.circuit} {self.kind} {self.layout or '(none)'} in the layout, "
+                f"{self.schematic or '(none)'} in the schematic: {self.status}")
 
 
 def deck():
@@ -45,8 +61,8 @@ def run(cell, gds, netlist, folder, python=None):
     return database
 
 
-def verdict(database, cell):
-    """Match status of every circuit pair in an LVS database; raises on anything but a full match."""
+def read_database(database, cell):
+    """An LVS database whose cross-reference compares the cell."""
     database = Path(database)
     if not database.is_file():
         raise KitLvsError(f"{cell}: no LVS database {database}")
@@ -58,19 +74,44 @@ def verdict(database, cell):
     xref = lvs.xref()
     if xref is None:
         raise KitLvsError(f"{cell}: {database} holds no cross-reference")
-    pairs = list(xref.each_circuit_pair())
-    if not pairs:
+    names = [circuit_name(pair) for pair in xref.each_circuit_pair()]
+    if not names:
         raise KitLvsError(f"{cell}: {database} compares no circuits")
-    statuses = {}
-    for pair in pairs:
-        name = (pair.first() or pair.second()).name
-        statuses[name] = pair.status()
-    top = [name for name in statuses if name.upper() == cell.upper()]
-    if not top:
+    if cell.upper() not in {name.upper() for name in names}:
         raise KitLvsError(f"{cell}: {database} does not compare {cell}")
-    bad = {name: str(status) for name, status in statuses.items()
-           if status not in (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)}
-    return bad
+    return lvs
+
+
+def circuit_name(pair):
+    return (pair.first() or pair.second()).name
+
+
+def mismatches(database, cell):
+    """Circuits, pins, nets, devices and subcircuits of an LVS database that are not a match."""
+    # Keep the database in scope while the pairs are read, because they point into it
+    lvs = read_database(database, cell)
+    xref = lvs.xref()
+    found = []
+    for pair in xref.each_circuit_pair():
+        circuit = circuit_name(pair)
+        if pair.status() not in MATCHED:
+            found.append(Mismatch(circuit, "circuit", pair.first() and pair.first().name,
+                                  pair.second() and pair.second().name, str(pair.status())))
+
+        # Collect the unmatched items of the circuit
+        for kind, items in (("pin", xref.each_pin_pair(pair)), ("net", xref.each_net_pair(pair)),
+                            ("device", xref.each_device_pair(pair)),
+                            ("subcircuit", xref.each_subcircuit_pair(pair))):
+            for item in items:
+                if item.status() not in MATCHED:
+                    found.append(Mismatch(circuit, kind, item.first() and item.first().expanded_name(),
+                                          item.second() and item.second().expanded_name(), str(item.status())))
+    return found
+
+
+def verdict(database, cell):
+    """Match status of every circuit pair in an LVS database that is not a match."""
+    return {item.circuit: item.status for item in mismatches(database, cell) if item.kind == "circuit"}
 
 
 def main(argv=None):
@@ -84,14 +125,15 @@ def main(argv=None):
         try:
             database = run(cell, Path(args.build) / "gds" / f"{cell}.gds",
                            Path(args.schematics) / cell / f"{cell}.cdl", Path(args.build) / "lvs" / cell)
-            bad = verdict(database, cell)
+            bad = mismatches(database, cell)
         except KitLvsError as error:
             print(f"{cell}: kit LVS ERROR: {error}", flush=True)
             failed += 1
             continue
         if bad:
-            print(f"{cell}: kit LVS MISMATCH: {', '.join(f'{name} {status}' for name, status in bad.items())}",
-                  flush=True)
+            print(f"{cell}: kit LVS MISMATCH in {len(bad)} items; cross-reference in {database}", flush=True)
+            for item in bad:
+                print(f"  {item}", flush=True)
             failed += 1
         else:
             print(f"{cell}: kit LVS match; cross-reference in {database}", flush=True)
