@@ -27,7 +27,7 @@ template: $(STAMP)
 	$(RUN) -m whichfirst.template --out tech/template.toml
 
 gds: $(STAMP) $(CELLS:%=build/gds/%.gds)
-build/gds/%.gds: cells/$$*/sizing.py cells/$$*/layout.py cells/$$*/$$*.cdl tech/template.toml $(wildcard whichfirst/layout/*.py) whichfirst/recipe.py whichfirst/devices.py | $(STAMP)
+build/gds/%.gds: cells/$$*/sizing.py cells/$$*/layout.py cells/$$*/$$*.cdl tech/template.toml $(wildcard whichfirst/layout/*.py) whichfirst/recipe.py whichfirst/source.py whichfirst/devices.py whichfirst/cdl.py | $(STAMP)
 	$(RUN) -m whichfirst.layout $*
 
 lef: $(CELLS:%=build/lef/%.lef)
@@ -35,7 +35,7 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl whichfirst/lef.py
 	$(RUN) -m whichfirst.lef $* --out $@
 
 cdl: $(CELLS:%=build/cdl/%.cdl)
-build/cdl/%.cdl: cells/$$*/$$*.cdl whichfirst/cdl.py | $(STAMP)
+build/cdl/%.cdl: cells/$$*/$$*.cdl tech/template.toml whichfirst/cdl.py | $(STAMP)
 	$(RUN) -m whichfirst.cdl $* --out $@
 
 built: gds lef cdl

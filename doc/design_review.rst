@@ -285,3 +285,100 @@ that checked each.
        latch's study is not built yet and is held open by
        ``plan:review:output_stage_strikes``.
 
+
+Review of the layout generator
+------------------------------
+
+The generator that drew whf_celem2_1 was read and fed bad inputs before the
+latch was drawn on it. Each case is entered below with the fix and the test
+that covers it. The tests are in tests/ and run in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 30 8 22 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - G1
+     - Recipes named columns and boundaries by number
+     - One column inserted into a recipe shifted the index of every pad,
+       bridge and pin after it. Pins A and B swapped in the recipe built a
+       cell whose LEF put A on the gate of B, with exit 0.
+     - not graded
+     - Pads, bridges, wires and pins name devices and nets, and
+       whichfirst.recipe checks each name against the schematic when it
+       reads the recipe. A pin must name a device that carries its net.
+     - tests/test_recipe.py (moved column keeps its pad, swapped pins, pin on
+       a missing device, wire on a missing net, unknown key, layer and row,
+       syntax error)
+   * - G2
+     - Shorts between wires showed up only in LVS
+     - Two wires on one level were never compared, and every Metal2 wire
+       inside a row of one cell took the same height.
+     - not graded
+     - Every GatPoly, Metal1 and Metal2 shape carries its net, and the
+       assembly stops at a short with both nets and the place. Row wires that
+       overlap take separate tracks, or stop the build where the contacts are
+       too short for the next track.
+     - tests/test_layout.py (Metal1 wire over another net's contact, two
+       Metal2 wires on one level, a second row wire over another)
+   * - G3
+     - Units assumed 1 nm and area rules read as lengths
+     - The Metal1 area rule was converted as a length and multiplied by 1000
+       in three places, so another database unit would have drawn wrong
+       sizes.
+     - not graded
+     - The template lists the kit's area rules (read from the deck's rule
+       texts), and a Rules object converts lengths and areas with the
+       database unit.
+     - tests/test_layout.py (rules at 0.5 nm and 1 nm, the kit's Metal1 and
+       Metal2 area rules)
+   * - G4
+     - Devices of several fingers were refused
+     - whf_srdnu_2, whf_pfd_2 and the DCO loads need them, and the sizing
+       check ignored nf and m.
+     - not graded
+     - Magic draws the device with its fingers, the assembly places one
+       finger a column, and the sizing check compares nf and m.
+     - tests/test_layout.py (two-finger test cell, kit LVS match, a width
+       twice too large does not match), tests/test_devices.py
+   * - G5
+     - Sizes off the kit's limits built with exit 0
+     - W of -0.5 um or 0.1 um, or L of 0.1 um, in the sizing table and the
+       CDL. Magic drew the kit minimum and left its warning in its log, and
+       the device report and views/cdl kept the wrong value. A CDL line with
+       the model nokit_nmos or a missing node was written unchanged.
+     - not graded
+     - Sizes are checked against the kit's limits, copied into the template
+       from the kit's PCell table, Magic's generator and the models, before
+       Magic runs. A warning of Magic's generator stops the build. The CDL
+       reader refuses a model of no kit, a wrong node count and a size off
+       the limits.
+     - tests/test_devices.py and tests/test_cdl.py (a case just past each
+       limit and one on it)
+   * - G6
+     - Tracebacks and misleading messages
+     - A recipe or sizing table with a syntax error, a pin on column 99, a
+       wire on a missing net, Magic missing (the build fell back to PCells and
+       then reported a level error), a missing or extra device (both name
+       lists printed), and ``make lvs-kit`` printing only "NoMatch".
+     - not graded
+     - One line names the file, the key and the problem. Magic missing stops
+       the build; the PCell fallback runs only for a device that Magic failed
+       to draw, and says why. The kit LVS runner prints the nets and devices
+       that did not match.
+     - tests/test_recipe.py, tests/test_devices.py, tests/test_kitlvs.py
+       (swapped inputs name nets A and B)
+   * - G7
+     - Tests that could not fail
+     - The height test compared the bounding box, which includes the NWell
+       and rails. The level test used level 9 where 3 was the first illegal
+       one.
+     - not graded
+     - The height test reads the prBoundary, and the level test uses the
+       level count itself.
+     - tests/test_layout.py

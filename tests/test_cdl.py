@@ -39,7 +39,18 @@ REFUSED = [
     ("inv_width_twice", "MN", r"gives w twice"),
     ("inv_ng_and_nf", "MN", r"gives both ng and nf"),
     ("inv_device_twice", "MN", r"the name is used twice"),
+    ("inv_narrow_width", "MN", r"w=0.1u in 1 finger is 0.1 um a finger; the kit takes 0.15 to 10.0 um"),
+    ("inv_width_past_minimum", "MN", r"w=0.145u in 1 finger is 0.145 um a finger"),
+    ("inv_narrow_fingers", "MN", r"w=0.29u in 2 fingers is 0.145 um a finger"),
+    ("inv_short_length", "MN", r"l=0.1u is outside the kit's 0.13 to 10.0 um"),
+    ("inv_length_past_minimum", "MN", r"l=0.125u is outside the kit's 0.13 to 10.0 um"),
+    ("inv_too_many_fingers", "MN", r"has 101 fingers; the kit takes at most 100"),
 ]
+
+# the same lines on the kit's limits, which the reader takes
+ON_LIMIT = [("w=0.1u l=130.00n ng=1", "w=0.15u l=130.00n ng=1"), ("w=0.29u l=130.00n ng=2", "w=0.3u l=130.00n ng=2"),
+            ("w=740.00n l=0.125u ng=1", "w=740.00n l=0.13u ng=1"),
+            ("w=20.2u l=130.00n ng=101", "w=20.2u l=130.00n ng=100")]
 
 
 def write(tmp_path, text):
@@ -184,3 +195,13 @@ def test_help_answers_without_running(tmp_path, root):
     assert "--template" in result.stdout
     assert result.stderr == ""
     assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("past, on", ON_LIMIT)
+def test_size_on_the_kit_limit_is_taken(past, on, tmp_path):
+    text = GOOD.replace("w=740.00n\n+ l=130.00n ng=1", on)
+    assert on in text
+    schematic = cdl.read(write(tmp_path, text), "inv", TEMPLATE)
+    assert schematic["devices"]["MN"]["w"] > 0
+    with pytest.raises(cdl.CdlError):
+        cdl.read(write(tmp_path, text.replace(on, past)), "inv", TEMPLATE)

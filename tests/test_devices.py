@@ -5,7 +5,9 @@ import os
 
 import pytest
 
-from whichfirst import devices
+from whichfirst import devices, layout, template
+
+CELL = "whf_celem2_1"
 
 
 def report_rows(path):
@@ -14,10 +16,22 @@ def report_rows(path):
     return list(csv.DictReader(lines[1:]))
 
 
+@pytest.fixture(scope="module")
+def tech(root):
+    return template.load(root / "tech" / "template.toml")
+
+
+def edit_sizing(cell_copy, old, new):
+    path = cell_copy / CELL / "sizing.py"
+    text = path.read_text()
+    assert old in text, f"the sizing table no longer holds {old!r}"
+    path.write_text(text.replace(old, new, 1))
+
+
 def test_magic_draws_every_device(tmp_path, root):
     os.chdir(root)
-    sizing, drawn = devices.generate("whf_celem2_1", tmp_path / "devices")
-    devices.write_report("whf_celem2_1", sizing, drawn, tmp_path / "report.csv")
+    sizing, drawn = devices.generate(CELL, tmp_path / "devices")
+    devices.write_report(CELL, sizing, drawn, tmp_path / "report.csv")
     rows = report_rows(tmp_path / "report.csv")
     assert {row["device"] for row in rows} == {device["name"] for device in sizing}
     assert all(row["generator"].startswith("magic:sg13g2::sg13_lv_") for row in rows)
@@ -25,33 +39,125 @@ def test_magic_draws_every_device(tmp_path, root):
 
 def test_forced_fallback_is_reported(tmp_path, root):
     os.chdir(root)
-    sizing, drawn = devices.generate("whf_celem2_1", tmp_path / "devices", generator="klayout")
-    devices.write_report("whf_celem2_1", sizing, drawn, tmp_path / "report.csv")
+    sizing, drawn = devices.generate(CELL, tmp_path / "devices", generator="klayout")
+    devices.write_report(CELL, sizing, drawn, tmp_path / "report.csv")
     rows = report_rows(tmp_path / "report.csv")
     assert all(row["generator"].startswith("klayout:SG13_dev.") for row in rows)
     assert all(path.is_file() for path, _ in drawn.values())
 
 
-def test_magic_failure_falls_back(tmp_path, root, monkeypatch):
+def test_fallback_devices_that_do_not_fit_name_their_generator(tmp_path, root):
+    os.chdir(root)
+    # the PCells' contact metal is taller than Magic's, so the rows leave fewer wiring levels
+    with pytest.raises(layout.LayoutError, match="the devices came from klayout:SG13_dev"):
+        layout.build(CELL, out=tmp_path / "x.gds", generator="klayout", build_dir=tmp_path,
+                     reports_dir=tmp_path / "reports")
+
+
+def test_missing_magic_fails_without_fallback(tmp_path, root, monkeypatch):
     os.chdir(root)
     monkeypatch.setattr(devices, "MAGIC", "magic-that-is-not-installed")
-    sizing, drawn = devices.generate("whf_celem2_1", tmp_path / "devices")
-    assert all(generator.startswith("klayout:") for _, generator in drawn.values())
+    with pytest.raises(devices.DeviceError, match="magic-that-is-not-installed is not on PATH"):
+        devices.generate(CELL, tmp_path / "devices")
+    assert not list((tmp_path / "devices").glob("*.gds"))
 
 
-def test_unknown_device_type_fails(cell_copy):
-    sizing = cell_copy / "whf_celem2_1" / "sizing.py"
-    sizing.write_text(sizing.read_text().replace('"sg13_lv_nmos"', '"sg13_hv_nmos"', 1))
-    with pytest.raises(devices.DeviceError, match="sg13_hv_nmos"):
-        devices.load_sizing("whf_celem2_1", cell_copy)
+def test_device_magic_cannot_draw_falls_back_alone(tmp_path, root, monkeypatch, capsys):
+    os.chdir(root)
+    script = devices.magic_script
+
+    def broken(rows, folder):
+        # ask Magic's generator for a device type it does not know, for MPY only
+        return script(rows, folder).replace("sg13g2::sg13_lv_pmos MPY_dev", "sg13g2::nodevice MPY_dev")
+
+    monkeypatch.setattr(devices, "magic_script", broken)
+    sizing, drawn = devices.generate(CELL, tmp_path / "devices")
+    assert drawn["MPY"][1] == "klayout:SG13_dev.pmos"
+    assert all(generator.startswith("magic:") for name, (_, generator) in drawn.items() if name != "MPY")
+    assert "Magic could not draw MPY" in capsys.readouterr().out
 
 
-def test_missing_sizing_table_fails(tmp_path):
+def test_magic_warning_ends_the_build(tmp_path, root, tech):
+    os.chdir(root)
+    rows = [{"name": "MNX", "type": "sg13_lv_nmos", "w": 0.1, "l": 0.13, "nf": 1}]
+    with pytest.raises(devices.DeviceError, match="Magic's generator warned on MNX: Mos width must be >= 0.15 um"):
+        devices.run_magic(rows, tmp_path)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('"w": 0.8, "l": 0.13', '"w": -0.5, "l": 0.13', "W -0.5 um"),
+    ('"w": 0.8, "l": 0.13', '"w": 0.1, "l": 0.13', "W 0.1 um"),
+    ('"w": 0.8, "l": 0.13', '"w": 0.145, "l": 0.13', "W 0.145 um"),
+    ('"w": 0.8, "l": 0.13', '"w": 10.005, "l": 0.13', "W 10.005 um"),
+    ('"w": 0.8, "l": 0.13, "nf": 1', '"w": 0.29, "l": 0.13, "nf": 2', "0.145 um each"),
+    ('"w": 0.8, "l": 0.13', '"w": 0.8, "l": 0.1', "L 0.1 um"),
+    ('"w": 0.8, "l": 0.13', '"w": 0.8, "l": 0.125', "L 0.125 um"),
+    ('"w": 0.8, "l": 0.13', '"w": 0.8, "l": 10.005', "L 10.005 um"),
+    ('"nf": 1', '"nf": 101', "nf 101"),
+    ('"nf": 1', '"nf": 0', "nf 0"),
+    ('"nf": 1', '"nf": 1.5', "nf 1.5"),
+    ('"nf": 1', '"nf": 1, "m": 2', "m 2"),
+    ('"w": 0.8, "l": 0.13', '"w": 0.8, "l": 0.1301', "whole 0.005 um steps"),
+    ('"w": 0.8', '"w": "0.8"', "not a number"),
+    ('"type": "sg13_lv_pmos"', '"type": "nokit_pmos"', "model nokit_pmos, which the kit does not have"),
+    ('"type": "sg13_lv_pmos"', '"type": "sg13_hv_pmos"', "draws only"),
+    ('"nf": 1}', '"nf": 1, "fingers": 2}', "unknown fields fingers"),
+])
+def test_size_past_the_kit_limits_fails_before_magic(cell_copy, tmp_path, root, old, new, words):
+    os.chdir(root)
+    edit_sizing(cell_copy, old, new)
+    with pytest.raises(devices.DeviceError) as caught:
+        devices.generate(CELL, tmp_path / "devices", cells_dir=cell_copy)
+    message = str(caught.value)
+    print(message)
+    assert "MPA" in message and "sizing.py: DEVICES" in message and words in message
+    assert not (tmp_path / "devices").exists()
+
+
+@pytest.mark.parametrize("old, new", [
+    ('"w": 0.8, "l": 0.13', '"w": 0.15, "l": 0.13'),
+    ('"w": 0.8, "l": 0.13', '"w": 10.0, "l": 0.13'),
+    ('"w": 0.8, "l": 0.13', '"w": 0.8, "l": 10.0'),
+    ('"w": 0.8, "l": 0.13, "nf": 1', '"w": 0.3, "l": 0.13, "nf": 2'),
+    ('"w": 0.8, "l": 0.13, "nf": 1', '"w": 15.0, "l": 0.13, "nf": 100'),
+])
+def test_size_on_the_kit_limits_passes(cell_copy, root, tech, old, new):
+    os.chdir(root)
+    edit_sizing(cell_copy, old, new)
+    assert devices.load_sizing(CELL, cell_copy, tech)
+
+
+def test_syntax_error_names_the_line(cell_copy, root, tech):
+    edit_sizing(cell_copy, "DEVICES = [", "DEVICES = [[")
+    with pytest.raises(devices.DeviceError, match=r"sizing.py:\d+: syntax error"):
+        devices.load_sizing(CELL, cell_copy, tech)
+
+
+def test_unknown_key_fails(cell_copy, tech):
+    edit_sizing(cell_copy, "DEVICES = [", "SIZES = []\nDEVICES = [")
+    with pytest.raises(devices.DeviceError, match="SIZES: unknown key"):
+        devices.load_sizing(CELL, cell_copy, tech)
+
+
+def test_repeated_name_fails(cell_copy, tech):
+    edit_sizing(cell_copy, '"name": "MPB"', '"name": "MPA"')
+    with pytest.raises(devices.DeviceError, match="MPA named more than once"):
+        devices.load_sizing(CELL, cell_copy, tech)
+
+
+def test_missing_sizing_table_fails(tmp_path, tech):
     with pytest.raises(devices.DeviceError, match="no sizing table"):
-        devices.load_sizing("whf_celem2_1", tmp_path)
+        devices.load_sizing(CELL, tmp_path, tech)
 
 
 def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(devices.DeviceError, match="no ihp-sg13g2 kit"):
         devices.kit_root()
+
+
+def test_two_fingers_are_drawn_at_half_width(tmp_path, root, tech):
+    os.chdir(root)
+    rows = [{"name": "MP", "type": "sg13_lv_pmos", "w": 1.6, "l": 0.13, "nf": 2}]
+    script = devices.magic_script(rows, tmp_path)
+    assert "w 0.8 l 0.13 nf 2" in script

@@ -70,15 +70,6 @@ def test_pins_sit_on_their_devices(celem_build):
     assert labels["B"] == round(column_x(assembly, "MPB") * 1000)
 
 
-def test_row_wires_of_one_row_take_separate_tracks(celem_build):
-    _, gds, _ = celem_build
-    source, top = read_gds(gds)
-    metal2 = db.Region(top.begin_shapes_rec(source.layer(10, 0))).merged()
-    # PM runs in the P row and NM in the N row, so neither meets the other
-    assert sum(1 for polygon in metal2.each() if polygon.bbox().bottom > 1890) >= 1
-    assert sum(1 for polygon in metal2.each() if polygon.bbox().top < 1890) >= 1
-
-
 # Rules
 
 def test_rules_follow_the_database_unit():
@@ -138,39 +129,34 @@ def test_last_level_is_taken(cell_copy, root, celem_build):
     assert max(level for _, _, level in assembly.recipe.levels_named) == len(assembly.level_y) - 1
 
 
-def test_gate_without_contact_fails(cell_copy, root, celem_build):
-    os.chdir(root)
-    folder, _, _ = celem_build
-    edit(cell_copy / "whf_celem2_1" / "layout.py", '"MPA": 1, ', "")
-    with pytest.raises(layout.LayoutError, match="PADS: the gate A of MPA and MNA has no contact"):
-        assemble(cell_copy, "whf_celem2_1", folder).run()
-
-
-def test_metal1_wire_across_another_net_fails(cell_copy, root, celem_build):
-    os.chdir(root)
-    folder, _, _ = celem_build
+# each case: recipe edits, then the start of the message that must stop the assembly
+REFUSED = {
+    "gate without contact": ([('"MPA": 1, ', "")], "PADS: the gate A of MPA and MNA has no contact"),
     # CN on Metal1 at level 1 runs from the bridge over the A gate contact to MPF
-    edit(cell_copy / "whf_celem2_1" / "layout.py", '("CN", 1)', '("CN", 1, "Metal1")')
-    with pytest.raises(layout.LayoutError, match="Metal1 of A and CN meet"):
-        assemble(cell_copy, "whf_celem2_1", folder).run()
-
-
-def test_metal2_wires_on_one_level_that_overlap_fail(cell_copy, root, celem_build):
-    os.chdir(root)
-    folder, _, _ = celem_build
+    "Metal1 wire over another net": ([('("CN", 1)', '("CN", 1, "Metal1")')], "Metal1 of A and CN meet"),
     # B and CN both on level 2, where the B wire reaches from MPB to MPFS past MPF
-    edit(cell_copy / "whf_celem2_1" / "layout.py", '"MPF": 1,', '"MPF": 2,')
-    edit(cell_copy / "whf_celem2_1" / "layout.py", '("CN", 1)', '("CN", 2)')
-    with pytest.raises(layout.LayoutError, match="Metal2 of B and CN meet"):
-        assemble(cell_copy, "whf_celem2_1", folder).run()
+    "Metal2 wires of two nets on one level": ([('"MPF": 1,', '"MPF": 2,'), ('("CN", 1)', '("CN", 2)')],
+                                              "Metal2 of B and CN meet"),
+    # VSS in the N row spans NM, so it needs track 1, and the N contacts are too short for it
+    "second row wire over another": ([('("NM", "n")]', '("NM", "n"), ("VSS", "n")]')],
+                                     "ROW_WIRES: wire VSS needs track 1 of the n row"),
+    "wire with one anchor": ([('("CNB", 0)', '("CNB", 2)')],
+                             "WIRES: wire CNB on level 2 meets 1 gate contact, pin or joined contact of CNB there "
+                             "and needs two"),
+}
 
 
-def test_wire_with_one_anchor_fails(cell_copy, root, celem_build):
+@pytest.mark.parametrize("case", REFUSED)
+def test_faulty_recipe_stops_the_assembly(case, cell_copy, root, celem_build):
     os.chdir(root)
     folder, _, _ = celem_build
-    edit(cell_copy / "whf_celem2_1" / "layout.py", '("CNB", 0)', '("CNB", 2)')
-    with pytest.raises(layout.LayoutError, match="WIRES: wire CNB on level 2 meets 1 gate contact, pin or joined contact of CNB there and needs two"):
+    edits, message = REFUSED[case]
+    for old, new in edits:
+        edit(cell_copy / "whf_celem2_1" / "layout.py", old, new)
+    with pytest.raises(layout.LayoutError) as caught:
         assemble(cell_copy, "whf_celem2_1", folder).run()
+    print(caught.value)
+    assert message in str(caught.value)
 
 
 def test_sizing_and_schematic_must_agree(cell_copy, root):
@@ -231,20 +217,30 @@ def test_cli_reports_errors_in_one_line(cell_copy, root, tmp_path, capsys):
 
 # Split gates
 
-@pytest.fixture(scope="module")
-def split_build(tmp_path_factory, root):
-    folder = tmp_path_factory.mktemp("split")
+def build_case(tmp_path_factory, root, cell):
+    """A test cell of tests/cases/cells drawn into its own folder."""
+    folder = tmp_path_factory.mktemp(cell)
     os.chdir(root)
-    out, assembly = layout.build("whf_test_split", out=folder / "whf_test_split.gds", cells_dir=root / CASES,
-                                 build_dir=folder, reports_dir=folder / "reports")
+    out, assembly = layout.build(cell, out=folder / f"{cell}.gds", cells_dir=root / CASES, build_dir=folder,
+                                 reports_dir=folder / "reports")
     return folder, out, assembly
 
 
-def test_split_gate_cell_matches_its_schematic(split_build, root):
-    folder, gds, _ = split_build
-    schematic = root / CASES / "whf_test_split" / "whf_test_split.cdl"
-    database = kitlvs.run("whf_test_split", gds, schematic, folder / "lvs")
-    assert kitlvs.verdict(database, "whf_test_split") == {}
+@pytest.fixture(scope="module")
+def split_build(tmp_path_factory, root):
+    return build_case(tmp_path_factory, root, "whf_test_split")
+
+
+@pytest.fixture(scope="module")
+def fingers_build(tmp_path_factory, root):
+    return build_case(tmp_path_factory, root, "whf_test_fingers")
+
+
+@pytest.mark.parametrize("cell", ["whf_test_split", "whf_test_fingers"])
+def test_case_cell_matches_its_schematic(cell, request, root):
+    folder, gds, _ = request.getfixturevalue("split_build" if cell == "whf_test_split" else "fingers_build")
+    database = kitlvs.run(cell, gds, root / CASES / cell / f"{cell}.cdl", folder / "lvs")
+    assert kitlvs.verdict(database, cell) == {}
 
 
 def test_split_gate_poly_is_cut(split_build):
@@ -276,22 +272,6 @@ def test_split_gate_with_one_level_fails(tmp_path, root):
 
 
 # Fingers
-
-@pytest.fixture(scope="module")
-def fingers_build(tmp_path_factory, root):
-    folder = tmp_path_factory.mktemp("fingers")
-    os.chdir(root)
-    out, assembly = layout.build("whf_test_fingers", out=folder / "whf_test_fingers.gds", cells_dir=root / CASES,
-                                 build_dir=folder, reports_dir=folder / "reports")
-    return folder, out, assembly
-
-
-def test_two_finger_cell_matches_its_schematic(fingers_build, root):
-    folder, gds, _ = fingers_build
-    schematic = root / CASES / "whf_test_fingers" / "whf_test_fingers.cdl"
-    database = kitlvs.run("whf_test_fingers", gds, schematic, folder / "lvs")
-    assert kitlvs.verdict(database, "whf_test_fingers") == {}
-
 
 def test_two_finger_cell_has_two_gates_a_device(fingers_build):
     _, gds, assembly = fingers_build

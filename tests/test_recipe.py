@@ -46,86 +46,35 @@ def test_moved_column_keeps_its_pad(cell_copy):
     assert read.pins["A"].column == 3
 
 
-def test_device_placed_twice_fails(cell_copy):
-    fails(cell_copy, "BREAK,\n    (\"MPA\"", "BREAK,\n    (\"MPFS\", \"MNFS\"),\n    (\"MPA\"", "COLUMNS", "MPFS")
+# each case: recipe text, its replacement, and words that the one-line message must hold
+REFUSED = {
+    "device placed twice": ('BREAK,\n    ("MPA"', 'BREAK,\n    ("MPFS", "MNFS"),\n    ("MPA"', "COLUMNS", "MPFS"),
+    "device placed nowhere": (', ("MPFS", "MNFS"),', ",", "COLUMNS", "MPFS", "no column"),
+    "unknown device": ('("MPY", "MNY")', '("MPZ", "MNY")', "COLUMNS", "MPZ", "not in the schematic"),
+    "column in wrong order": ('("MPY", "MNY")', '("MNY", "MPY")', "COLUMNS", "PMOS"),
+    "unknown key": ("PINS = {", "PIN = {'A': 'MPA'}\nPINS = {", "PIN", "unknown key"),
+    "missing key": ("PADS = {", "pads = {", "PADS: missing"),
+    "syntax error": ("PINS = {", "PINS = {{", "layout.py:24: syntax error"),
+    "runtime error": ("PINS = {", "PINS = undefined_name or {", "layout.py:24: NameError", "undefined_name"),
+    "swapped pins": ('"A": "MPA", "B": "MPB"', '"A": "MPB", "B": "MPA"', "PINS", "pin A is at MPB"),
+    "pin on missing device": ('"A": "MPA"', '"A": "MPQ"', "PINS", "MPQ", "not in the schematic"),
+    "port without pin": (', "B": "MPB"', "", "PINS", "ports without a pin: B"),
+    "supply as pin": ('"A": "MPA"', '"A": "MPA", "VDD": "MPA"', "PINS", "VDD"),
+    "wire on missing net": ('("CNB", 0)', '("CNX", 0)', "WIRES", "CNX", "not in the schematic"),
+    "wire on unknown layer": ('("CNB", 0)', '("CNB", 0, "Metal3")', "WIRES", "Metal3"),
+    "negative level": ('("CNB", 0)', '("CNB", -1)', "WIRES", "-1"),
+    "row wire in unknown row": ('("NM", "n")', '("NM", "x")', "ROW_WIRES", "'x'"),
+    "bridge of columns apart": ('("MPY", "MPKI", 1)', '("MPY", "MPA", 1)', "BRIDGES", "neighbouring"),
+    "bridge of two gate nets": ('("MPY", "MPKI", 1)', '("MPA", "MPKW", 1)', "BRIDGES", "gate net"),
+    "pad on both devices of one gate": ('"MPA": 1,', '"MPA": 1, "MNA": 1,', "PADS", "give one of them a level"),
+    "left net not on the device": ("PINS = {", "LEFT = {'MPY': 'CNB'}\nPINS = {", "LEFT", "CNB"),
+}
 
 
-def test_device_placed_nowhere_fails(cell_copy):
-    fails(cell_copy, ', ("MPFS", "MNFS"),', ",", "COLUMNS", "MPFS", "no column")
-
-
-def test_unknown_device_fails(cell_copy):
-    fails(cell_copy, '("MPY", "MNY")', '("MPZ", "MNY")', "COLUMNS", "MPZ", "not in the schematic")
-
-
-def test_column_in_wrong_order_fails(cell_copy):
-    fails(cell_copy, '("MPY", "MNY")', '("MNY", "MPY")', "COLUMNS", "PMOS")
-
-
-def test_unknown_key_fails(cell_copy):
-    fails(cell_copy, "PINS = {", "PIN = {'A': 'MPA'}\nPINS = {", "PIN", "unknown key")
-
-
-def test_missing_key_fails(cell_copy):
-    fails(cell_copy, "PADS = {", "PADZ = {", "PADZ", "unknown key")
-
-
-def test_syntax_error_names_line(cell_copy):
-    message = fails(cell_copy, "PINS = {", "PINS = {{", "syntax error")
-    assert ":23:" in message or ":24:" in message
-
-
-def test_runtime_error_names_line(cell_copy):
-    fails(cell_copy, "PINS = {", "PINS = undefined_name or {", "NameError", "undefined_name")
-
-
-def test_swapped_pins_fail(cell_copy):
-    fails(cell_copy, '"A": "MPA", "B": "MPB"', '"A": "MPB", "B": "MPA"', "PINS", "pin A is at MPB")
-
-
-def test_pin_on_missing_device_fails(cell_copy):
-    fails(cell_copy, '"A": "MPA"', '"A": "MPQ"', "PINS", "MPQ", "not in the schematic")
-
-
-def test_port_without_pin_fails(cell_copy):
-    fails(cell_copy, ', "B": "MPB"', "", "PINS", "ports without a pin: B")
-
-
-def test_supply_as_pin_fails(cell_copy):
-    fails(cell_copy, '"A": "MPA"', '"A": "MPA", "VDD": "MPA"', "PINS", "VDD")
-
-
-def test_wire_on_missing_net_fails(cell_copy):
-    fails(cell_copy, '("CNB", 0)', '("CNX", 0)', "WIRES", "CNX", "not in the schematic")
-
-
-def test_wire_on_unknown_layer_fails(cell_copy):
-    fails(cell_copy, '("CNB", 0)', '("CNB", 0, "Metal3")', "WIRES", "Metal3")
-
-
-def test_negative_level_fails(cell_copy):
-    fails(cell_copy, '("CNB", 0)', '("CNB", -1)', "WIRES", "-1")
-
-
-def test_row_wire_in_unknown_row_fails(cell_copy):
-    fails(cell_copy, '("NM", "n")', '("NM", "x")', "ROW_WIRES", "'x'")
-
-
-def test_bridge_of_columns_apart_fails(cell_copy):
-    fails(cell_copy, '("MPY", "MPKI", 1)', '("MPY", "MPA", 1)', "BRIDGES", "neighbouring")
-
-
-def test_bridge_of_two_gate_nets_fails(cell_copy):
-    fails(cell_copy, "BRIDGES = [(\"MPY\", \"MPKI\", 1)]", "BRIDGES = [(\"MPA\", \"MPKW\", 1)]", "BRIDGES",
-          "gate net")
-
-
-def test_pad_on_both_devices_of_one_gate_fails(cell_copy):
-    fails(cell_copy, '"MPA": 1,', '"MPA": 1, "MNA": 1,', "PADS", "give one of them a level")
-
-
-def test_left_net_not_on_device_fails(cell_copy):
-    fails(cell_copy, "PINS = {", "LEFT = {'MPY': 'CNB'}\nPINS = {", "LEFT", "CNB")
+@pytest.mark.parametrize("case", REFUSED)
+def test_faulty_recipe_is_refused(case, cell_copy):
+    old, new, *words = REFUSED[case]
+    fails(cell_copy, old, new, *words)
 
 
 def test_missing_recipe_fails(tmp_path, root):

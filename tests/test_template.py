@@ -275,3 +275,69 @@ def test_load_refuses_garbled(tmp_path):
 def test_load_refuses_missing_file(tmp_path):
     with pytest.raises(TemplateError, match="template not found"):
         template.load(tmp_path / "template.toml")
+
+
+# Area rules and device limits
+
+def test_area_rules_and_device_limits(generated):
+    # read from the kit's deck texts, PCell table, Magic's defaults and model cards
+    areas = generated["rule_units"]["area_um2"]
+    assert {"Act_d", "M1_d", "Mn_d", "Gat_e"} <= set(areas)
+    assert "M1_b" not in areas and "Cnt_a" not in areas
+    models = generated["models"]
+    assert models["mos"] == ["sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"]
+    assert models["sg13_lv_nmos"] == {"finger_w_min": 0.15, "finger_w_max": 10.0, "l_min": 0.13, "l_max": 10.0,
+                                      "nf_max": 100}
+
+
+def edited_source(tmp_path, generated, key, old, new):
+    text = Path(generated["sources"][key]).read_text(encoding="utf-8")
+    assert old in text, f"{key} no longer holds {old!r}"
+    path = tmp_path / Path(generated["sources"][key]).name
+    path.write_text(text.replace(old, new, 1), encoding="utf-8")
+    return path
+
+
+@pytest.mark.parametrize("key, old, new, field, value", [
+    # Magic's floor above the PCell table's, then the PCell table's above Magic's
+    ("magic_fet", "lmin 0.13 wmin 0.15 \\\n\t\tclass mosfet compatible {sg13_lv_nmos",
+     "lmin 0.14 wmin 0.15 \\\n\t\tclass mosfet compatible {sg13_lv_nmos", "l_min", 0.14),
+    ("pcell_tech", '"nmos_minL": "0.13u"', '"nmos_minL": "0.135u"', "l_min", 0.135),
+    ("pcell_tech", '"nmos_minW": "0.15u"', '"nmos_minW": "0.16u"', "finger_w_min", 0.16),
+    ("models_lv", "wmin=0.15e-6", "wmin=0.17e-6", "finger_w_min", 0.17),
+])
+def test_device_limits_take_the_tightest_source(tmp_path, generated, key, old, new, field, value):
+    path = edited_source(tmp_path, generated, key, old, new)
+    limits = template.generate(progress=lambda *_: None, **{key: path})["models"]["sg13_lv_nmos"]
+    assert limits[field] == value
+
+
+@pytest.mark.parametrize("key, content, message", [
+    ("drc_deck", "garbage\n", "states no rule as an area"),
+    ("pcell_tech", "{}", "has no techParams table"),
+    ("pcell_tech", '{"techParams": {"nmos_minW": "0.15u"}}', "lacks the size limits of nmos"),
+    ("magic_fet", "garbage\n", "has no Magic defaults for sg13_lv_nmos"),
+    ("models_lv", "garbage\n", "the kit's model libraries have no sg13_lv_nmos"),
+])
+def test_garbled_device_inputs(tmp_path, key, content, message):
+    path = tmp_path / f"garbled_{key}"
+    path.write_text(content)
+    with pytest.raises(TemplateError, match=message):
+        template.generate(progress=lambda *_: None, **{key: path})
+
+
+def test_model_libraries_without_mos_fail(tmp_path):
+    paths = [tmp_path / "lv.lib", tmp_path / "hv.lib"]
+    for path in paths:
+        path.write_text("* no sub-circuit here\n")
+    with pytest.raises(TemplateError, match="no MOS sub-circuit"):
+        template.read_model_names(paths)
+
+
+def test_load_refuses_template_without_models(tmp_path, generated):
+    data = copy.deepcopy(generated)
+    del data["models"]
+    path = tmp_path / "template.toml"
+    path.write_text(template.to_toml(data))
+    with pytest.raises(TemplateError, match=r"no \[models\] section"):
+        template.load(path)

@@ -82,7 +82,7 @@ def pin_info(body):
 
 
 def kit_models(template_path=TEMPLATE):
-    """MOS model names listed in the kit's template."""
+    """MOS models of the kit's template, each with its size limits where the library draws it."""
     try:
         tech = template.load(template_path)
     except template.TemplateError as error:
@@ -91,7 +91,7 @@ def kit_models(template_path=TEMPLATE):
     if not models or not isinstance(models, list) or not all(isinstance(name, str) for name in models):
         raise CdlError(f"{template_path} lists no MOS models under [models] mos; "
                        f"regenerate it with python -m {template.GENERATOR}")
-    return models
+    return {name: tech["models"].get(name) for name in models}
 
 
 def read(path, cell, template_path=TEMPLATE):
@@ -168,6 +168,19 @@ def device(cell, path, words, models):
     for key in COUNTS:
         if key in params and not (re.fullmatch(r"[0-9]+", params[key]) and int(params[key]) > 0):
             raise refused(f"{key}={params[key]} is not a positive whole number")
+
+    # Check sizes against the kit where the library draws this model
+    limits = models[model]
+    fingers = int(params.get("ng", params.get("nf", 1)))
+    if limits:
+        finger = round(sizes["w"] / fingers, 6)
+        if not limits["finger_w_min"] <= finger <= limits["finger_w_max"]:
+            raise refused(f"w={params['w']} in {fingers} finger{'s' if fingers > 1 else ''} is {finger:g} um a "
+                          f"finger; the kit takes {limits['finger_w_min']} to {limits['finger_w_max']} um")
+        if not limits["l_min"] <= sizes["l"] <= limits["l_max"]:
+            raise refused(f"l={params['l']} is outside the kit's {limits['l_min']} to {limits['l_max']} um")
+        if fingers > limits["nf_max"]:
+            raise refused(f"has {fingers} fingers; the kit takes at most {limits['nf_max']}")
 
     return {"name": name, "d": drain, "g": gate, "s": source, "b": bulk, "type": model,
             "w": sizes["w"], "l": sizes["l"],

@@ -2,23 +2,18 @@
 
 import argparse
 import csv
-import importlib.util
 import os
 import shutil
 import subprocess
 import sys
-import traceback
 from pathlib import Path
 
-from whichfirst import template
+from whichfirst import source, template
 
 MAGIC = "magic"
 KLAYOUT = "klayout"
 KIT_TYPES = ("sg13_lv_nmos", "sg13_lv_pmos")
 MARK = "whichfirst:"
-
-# Magic's generator snaps sizes to this grid
-GRID_UM = 0.005
 
 # a Magic or KLayout run takes seconds; this only ends a hung tool
 HANG_GUARD = 600
@@ -47,20 +42,11 @@ def kit_root():
 
 def execute(path):
     """Run a sizing table and return its DEVICES."""
-    spec = importlib.util.spec_from_file_location(f"sizing_{path.parent.name}", path)
-    module = importlib.util.module_from_spec(spec)
-    try:
-        spec.loader.exec_module(module)
-    except SyntaxError as error:
-        raise DeviceError(f"{path}:{error.lineno}: syntax error: {error.msg}") from None
-    except Exception as error:
-        line = next((frame.lineno for frame in reversed(traceback.extract_tb(error.__traceback__))
-                     if frame.filename == str(path)), "?")
-        raise DeviceError(f"{path}:{line}: {type(error).__name__}: {error}") from None
-    unknown = sorted(name for name in vars(module) if name.isupper() and name != "DEVICES")
+    names = source.execute(path, DeviceError)
+    unknown = sorted(name for name in names if name != "DEVICES")
     if unknown:
         raise DeviceError(f"{path}: {unknown[0]}: unknown key; a sizing table defines DEVICES only")
-    return getattr(module, "DEVICES", None)
+    return names.get("DEVICES")
 
 
 def load_sizing(cell, cells_dir="cells", tech=None):
@@ -71,9 +57,9 @@ def load_sizing(cell, cells_dir="cells", tech=None):
     devices = execute(path)
     if not devices or not isinstance(devices, (list, tuple)):
         raise DeviceError(f"{path}: DEVICES: missing or empty")
-    limits = (tech or template.load())["models"]
+    tech = tech or template.load()
     for device in devices:
-        check_device(path, device, limits)
+        check_device(path, device, tech["models"], tech["rules"]["grid"])
     names = [device["name"] for device in devices]
     twice = sorted({name for name in names if names.count(name) > 1})
     if twice:
@@ -85,7 +71,7 @@ def number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool)
 
 
-def check_device(path, device, limits):
+def check_device(path, device, limits, grid):
     """One row of the sizing table against the kit's models and generator limits."""
     if not isinstance(device, dict):
         raise DeviceError(f"{path}: DEVICES: {device!r} is not a dict")
@@ -117,7 +103,6 @@ def check_device(path, device, limits):
                           "a finger")
     if not kind["l_min"] <= device["l"] <= kind["l_max"]:
         raise DeviceError(f"{where} has L {device['l']} um; the kit takes {kind['l_min']} to {kind['l_max']} um")
-    grid = GRID_UM
     if abs(finger / grid - round(finger / grid)) > 1e-6 or abs(device["l"] / grid - round(device["l"] / grid)) > 1e-6:
         raise DeviceError(f"{where}: W a finger ({finger:g} um) and L ({device['l']} um) must be whole "
                           f"{grid} um steps")
@@ -130,31 +115,39 @@ def finger_width(device):
 def magic_script(devices, folder):
     lines = []
     for device in devices:
-        out = folder / f"{device['name']}.gds"
+        name = device["name"]
         lines += [
-            f"load {device['name']} -force",
+            f"load {name} -force",
             "box 0 0 0 0",
-            f"puts \"{MARK} begin {device['name']}\"",
-            f"magic::gencell sg13g2::{device['type']} {device['name']}_dev "
-            f"w {finger_width(device)} l {device['l']} nf {device['nf']} m 1 {MAGIC_OPTIONS}",
-            f"puts \"{MARK} end {device['name']}\"",
-            f"gds write {out}",
+            f"puts \"{MARK} begin {name}\"",
+            f"if {{[catch {{magic::gencell sg13g2::{device['type']} {name}_dev "
+            f"w {finger_width(device)} l {device['l']} nf {device['nf']} m 1 {MAGIC_OPTIONS}}} message]}} {{",
+            f"    puts \"{MARK} error {name} $message\"",
+            "} else {",
+            f"    puts \"{MARK} end {name}\"",
+            f"    gds write {folder / (name + '.gds')}",
+            "}",
         ]
     lines.append("quit -noprompt")
     return "\n".join(lines) + "\n"
 
 
 def generator_messages(log):
-    """What Magic printed while each device's generator ran, device by device."""
+    """What Magic printed while each device's generator ran, and how it ended: end, error or neither."""
     messages, current = {}, None
     for line in Path(log).read_text(errors="replace").splitlines():
-        if line.startswith(f"{MARK} begin "):
-            current = line.split()[-1]
-            messages[current] = []
-        elif line.startswith(f"{MARK} end "):
-            current = None
+        words = line.split(maxsplit=3)
+        if len(words) >= 3 and words[0] == MARK and words[1] in ("begin", "end", "error"):
+            name = words[2]
+            if words[1] == "begin":
+                messages[name], current = ([], None), name
+            else:
+                lines, _ = messages.get(name, ([], None))
+                if words[1] == "error":
+                    lines = lines + [words[3] if len(words) > 3 else "no message"]
+                messages[name], current = (lines, words[1]), None
         elif current is not None and line.strip():
-            messages[current].append(line.strip())
+            messages[current][0].append(line.strip())
     return messages
 
 
@@ -177,20 +170,21 @@ def run_magic(devices, folder):
     messages = generator_messages(log)
 
     # a size that the generator changed would give a device other than the one in the schematic
-    for name, lines in messages.items():
-        finished = f"{MARK} end {name}" in log.read_text(errors="replace")
-        if lines and finished:
+    for name, (lines, ending) in messages.items():
+        if lines and ending == "end":
             raise DeviceError(f"Magic's generator warned on {name}: {'; '.join(lines)}; see {log}")
 
     drawn, failed = {}, {}
     for device in devices:
-        path = folder / f"{device['name']}.gds"
-        if path.is_file():
-            drawn[device["name"]] = path
-        elif device["name"] in messages:
-            failed[device["name"]] = "; ".join(messages[device["name"]]) or f"Magic exit {result.returncode}"
+        name = device["name"]
+        path = folder / f"{name}.gds"
+        lines, ending = messages.get(name, ([], None))
+        if ending == "end" and path.is_file():
+            drawn[name] = path
+        elif ending == "error":
+            failed[name] = "; ".join(lines)
         else:
-            failed[device["name"]] = f"Magic stopped before this device (exit {result.returncode})"
+            failed[name] = f"Magic stopped before this device (exit {result.returncode}); see {log}"
     return drawn, failed
 
 

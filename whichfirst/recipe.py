@@ -1,9 +1,9 @@
 # Layout recipe reader
 
-import importlib.util
-import traceback
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from whichfirst import source
 
 BREAK = "break"
 ROWS = ("p", "n")
@@ -30,7 +30,6 @@ class Pin:
     kind: str                 # column, pad or boundary
     column: int
     row: str = ""
-    side: str = ""            # left or right of the device, for a boundary pin
 
 
 @dataclass
@@ -82,6 +81,7 @@ class Reader:
         self.fingers = finger_names(self.devices)
         self.nets = {net for device in self.devices.values() for net in (device["d"], device["g"], device["s"])}
         self.nets |= set(schematic["ports"])
+        self.levels_named = []
 
     def fail(self, key, problem):
         raise RecipeError(f"{self.path}: {key}: {problem}")
@@ -263,26 +263,11 @@ class Reader:
         return left
 
 
-def execute(path):
-    """Run a recipe file and return its upper-case names."""
-    spec = importlib.util.spec_from_file_location(f"recipe_{path.parent.name}", path)
-    module = importlib.util.module_from_spec(spec)
-    try:
-        spec.loader.exec_module(module)
-    except SyntaxError as error:
-        raise RecipeError(f"{path}:{error.lineno}: syntax error: {error.msg}") from None
-    except Exception as error:
-        line = next((frame.lineno for frame in reversed(traceback.extract_tb(error.__traceback__))
-                     if frame.filename == str(path)), "?")
-        raise RecipeError(f"{path}:{line}: {type(error).__name__}: {error}") from None
-    return {name: value for name, value in vars(module).items() if name.isupper()}
-
-
 def load(cell, schematic, cells_dir="cells"):
     path = Path(cells_dir) / cell / "layout.py"
     if not path.is_file():
         raise RecipeError(f"{cell}: no layout recipe at {path}")
-    values = execute(path)
+    values = source.execute(path, RecipeError)
     values.pop("BREAK", None)
     reader = Reader(path, schematic)
     for key in values:
@@ -291,7 +276,6 @@ def load(cell, schematic, cells_dir="cells"):
     for key in REQUIRED:
         if key not in values:
             reader.fail(key, "missing")
-    reader.levels_named = []
     columns, ends = reader.columns(values["COLUMNS"])
     return Recipe(
         path=path,
@@ -305,3 +289,38 @@ def load(cell, schematic, cells_dir="cells"):
         left=reader.left(values.get("LEFT", {})),
         levels_named=reader.levels_named,
     )
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    from whichfirst import cdl
+
+    parser = argparse.ArgumentParser(prog="python -m whichfirst.recipe",
+                                     description="Read a cell's layout recipe and print its columns")
+    parser.add_argument("cell")
+    parser.add_argument("--cells", default="cells", help="folder of the cell folders")
+    args = parser.parse_args(argv)
+    try:
+        schematic = cdl.read(Path(args.cells) / args.cell / f"{args.cell}.cdl", args.cell)
+        read = load(args.cell, schematic, args.cells)
+    except (RecipeError, cdl.CdlError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    # print one line a column with its gates and contact levels
+    breaks = set(read.chain_ends[:-1])
+    for column, (p, n) in enumerate(read.columns):
+        if column in breaks:
+            print("  break")
+        pad = read.pads.get(column, "bridged or none")
+        gates = f"{schematic['devices'][p.split('.')[0]]['g']}/{schematic['devices'][n.split('.')[0]]['g']}"
+        print(f"{column:3d}  {p:>8s} {n:<8s} gates {gates:<12s} level {pad}")
+    for pin, where in read.pins.items():
+        print(f"pin {pin}: {where.kind} at column {where.column}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -6,7 +6,6 @@ import sys
 from whichfirst import cdl, devices, recipe, template
 from whichfirst.layout.assembly import Assembly, build, check_sizing
 from whichfirst.layout.rules import LayoutError
-from whichfirst.recipe import BREAK
 
 ERRORS = (LayoutError, recipe.RecipeError, devices.DeviceError, cdl.CdlError, template.TemplateError)
 

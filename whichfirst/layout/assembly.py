@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from whichfirst import cdl, devices as kit_devices, recipe as recipes, template
-from whichfirst.layout import diffusion, frame, gates, parts, pins, placement, wiring
+from whichfirst.layout import activ, diffusion, frame, gates, parts, pins, placement, wiring
 from whichfirst.layout.canvas import Canvas
 from whichfirst.layout.rules import LayoutError, Rules
 
@@ -45,7 +45,7 @@ class Assembly:
         placement.slots(self)
         wiring.levels(self)
         placement.place(self)
-        diffusion.draw(self)
+        activ.draw(self)
         gates.draw(self)
         wiring.draw_contacts(self)
         wiring.draw_middle(self)
@@ -85,7 +85,7 @@ def describe(size):
 def build(cell, out=None, generator="magic", cells_dir="cells", build_dir="build",
           template_path="tech/template.toml", reports_dir="reports"):
     tech = template.load(template_path)
-    schematic = cdl.read(Path(cells_dir) / cell / f"{cell}.cdl", cell)
+    schematic = cdl.read(Path(cells_dir) / cell / f"{cell}.cdl", cell, template_path)
     sizing = kit_devices.load_sizing(cell, cells_dir, tech)
     check_sizing(cell, sizing, schematic)
     recipe = recipes.load(cell, schematic, cells_dir)

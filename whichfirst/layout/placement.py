@@ -50,7 +50,6 @@ def bridge_at(assembly, slot):
     """The bridge over a boundary between its two columns."""
     if slot.kind != "boundary":
         return None
-    chain, k = slot.index
     for left, right, level in assembly.recipe.bridges:
         if assembly.boundaries_of[right][0] is slot and left == right - 1:
             return (left, right, level)

@@ -2,7 +2,8 @@
 
 import klayout.db as db
 
-from whichfirst.layout.diffusion import NATURAL_RAIL, contact_centre, crosses, joined
+from whichfirst.layout.activ import contact_centre
+from whichfirst.layout.diffusion import NATURAL_RAIL, crosses, joined
 from whichfirst.layout.gates import gate_net, gate_pads
 from whichfirst.layout.placement import device_x, device_y, node_pair
 from whichfirst.layout.rules import LayoutError

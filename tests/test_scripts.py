@@ -1,0 +1,20 @@
+"""Every command answers --help without running."""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+MODULES = ["template", "devices", "layout", "lef", "cdl", "kitlvs", "recipe"]
+
+
+@pytest.mark.parametrize("module", MODULES)
+def test_module_answers_help(module, root, tmp_path):
+    env = dict(os.environ, PYTHONPATH=str(root))
+    result = subprocess.run([sys.executable, "-m", f"whichfirst.{module}", "--help"], cwd=tmp_path, env=env,
+                            capture_output=True, text=True, timeout=60)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert result.stdout.startswith("usage:")
+    assert list(tmp_path.iterdir()) == []

@@ -1,0 +1,46 @@
+# Writing a cell
+
+A cell of the library is three hand-written files in cells/CELL/. The sizing table and the schematic give the same devices twice, once for the device generator and once for LVS, and the build stops if they differ. The layout recipe says where each device stands and how the nets are wired. Every rule value comes from tech/template.toml, so a recipe holds no dimensions.
+
+## Sizing table
+
+cells/CELL/sizing.py defines `DEVICES`, one dict a device.
+
+| Field | Meaning |
+|---|---|
+| name | Device name, as in the schematic |
+| type | sg13_lv_nmos or sg13_lv_pmos |
+| w | Total width in um, all fingers together |
+| l | Gate length in um |
+| nf | Number of fingers; each finger is w/nf wide |
+| m | Optional, 1; the placer draws no multiplied devices, so list them apart |
+
+Each device is checked against the kit before Magic runs. The width of one finger and the length must lie within the limits that the template copies from the kit's PCell table, Magic's generator and the models (0.15 um to 10 um a finger, L from 0.13 um to 10 um, at most 100 fingers), both on the 5 nm grid. A warning from Magic's generator also stops the build, because Magic would otherwise draw the kit minimum instead of the size asked for.
+
+## Schematic
+
+cells/CELL/CELL.cdl holds one `.SUBCKT` with a `*.PININFO` line. Each device line is `NAME D G S B MODEL` followed by `m`, `w`, `l` and `ng`, where w is the total width as in the kit's own netlists. The model must be one of the kit's MOS models.
+
+## Layout recipe
+
+cells/CELL/layout.py places the devices in columns. Each column holds one PMOS above one NMOS with a shared vertical gate, and neighbouring columns share their source or drain diffusion. A device of several fingers takes one column a finger, named NAME.0, NAME.1 and so on from the left. Between the rows lie a few horizontal wiring levels, numbered from 0 at the bottom. Their number follows from the device widths; `python -m whichfirst.recipe CELL` reads a recipe and prints its columns, and the build error for a level past the last one gives their count and heights.
+
+| Key | Form | Meaning |
+|---|---|---|
+| COLUMNS | `[("MPA", "MNA"), BREAK, ...]` | P and N device of each column from left to right; BREAK (from whichfirst.recipe) ends a chain of shared diffusion |
+| PADS | `{"MPA": 1}` | Level of the gate contact of a column, named by either device. A split column, whose P and N gates are different nets, names both devices with a level each, the P level above the N level |
+| BRIDGES | `[("MPY", "MPKI", 1)]` | One gate contact on a poly bridge between two neighbouring columns of one gate net |
+| WIRES | `[("CN", 1)]` or `[("CN", 1, "Metal1")]` | A wire of a net along a level, Metal2 unless named, joining every gate contact, bridge, joined contact and pin bar of that net on that level |
+| ROW_WIRES | `[("PM", "p")]` | A Metal2 wire inside the P or N row that joins the contacts of a net there; wires of one row that overlap take separate tracks |
+| PINS | `{"A": "MPA", "Y": "MPY"}` | Pin of each signal port, named by a device. A pin on the device's gate is a Metal1 bar across the levels (a split gate gives the pin on that row's gate contact only); a pin on its source or drain is the strap that joins the P and N contacts of that net beside it |
+| LEFT | `{"MPY": "VDD"}` | Net on the left of the first device of a row, where the build cannot tell it from the devices' shared nets |
+
+A pin must name a device that carries the port's net, so two swapped pins stop the build with a message that names the device. The assembly checks every shape of GatPoly, Metal1 and Metal2 for a short between nets when the cell is drawn, and the message names both nets and the place.
+
+An error in a recipe or a sizing table is one line that names the file, the key and the problem, for example:
+
+```
+cells/whf_celem2_1/layout.py: PINS: pin A is at MPB, whose gate, source and drain are B, CN and PM
+```
+
+The recipe of whf_celem2_1 and the test cells in tests/cases/cells (a split gate and a device of two fingers) are working examples.
