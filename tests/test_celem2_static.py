@@ -2,8 +2,10 @@
 
 import hashlib
 import importlib.util
+import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -150,6 +152,35 @@ def test_wrong_port_order_raises(runner, tmp_path):
 def test_missing_netlist_raises(runner, tmp_path):
     with pytest.raises(FileNotFoundError, match="netlist missing"):
         runner.prepare_netlist(tmp_path / "absent.spice")
+
+
+# Command line
+
+def test_help_runs_nothing(tmp_path):
+    # Copy the runner under an empty root, with an ngspice that only leaves a mark
+    root = tmp_path / "root"
+    script = root / "benches" / "celem2_static" / "run.py"
+    script.parent.mkdir(parents=True)
+    shutil.copy(RUNNER, script)
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    mark = tmp_path / "ngspice_ran"
+    (tools / "ngspice").write_text(f"#!/bin/sh\ntouch {mark}\nexit 1\n")
+    (tools / "ngspice").chmod(0o755)
+    environ = dict(os.environ, PATH=f"{tools}{os.pathsep}{os.environ['PATH']}")
+
+    # Ask for help with and without the fault entry's options
+    for options in ([], ["--netlist", str(REPO / CDL_PATH), "--corner", "tt",
+                         "--out", str(tmp_path / "fault_run")]):
+        completed = subprocess.run([sys.executable, str(script), *options, "--help"],
+                                   env=environ, capture_output=True, text=True, timeout=60)
+        print(completed.stdout)
+        assert completed.returncode == 0, completed.stderr
+        assert completed.stdout.startswith("usage:")
+        assert "whf_celem2_1" in completed.stdout
+    assert not mark.exists()
+    assert not (root / "build").exists()
+    assert not (tmp_path / "fault_run").exists()
 
 
 # Simulations

@@ -2,6 +2,10 @@
 
 import importlib.util
 import math
+import os
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -342,3 +346,59 @@ def test_bench_agrees_with_runner_on_the_schematic(bench, root, tmp_path, monkey
     assert math.isfinite(reference.width) and reference.width > 0
     assert values["upset_cn_cases"] == 0
     assert values["glitch_cn_11_ps"] == pytest.approx(reference.width * 1e12, rel=0.15)
+
+
+# Command line
+
+LOAD = ("import importlib.util, sys; "
+        "spec = importlib.util.spec_from_file_location('bench', sys.argv[1]); "
+        "spec.loader.exec_module(importlib.util.module_from_spec(spec))")
+
+
+@pytest.fixture
+def bare_bench(tmp_path):
+    """The strike bench under an empty root, with an ngspice that only leaves a mark."""
+    root = tmp_path / "root"
+    shutil.copytree(RUNNER.parent, root / "benches" / "celem2_strike")
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    mark = tmp_path / "ngspice_ran"
+    (tools / "ngspice").write_text(f"#!/bin/sh\ntouch {mark}\nexit 1\n")
+    (tools / "ngspice").chmod(0o755)
+
+    # Give the signoff bench everything it needs to start a run
+    run_folder = tmp_path / "signoff_dir"
+    run_folder.mkdir()
+    environ = dict(os.environ, **settings_environment(tmp_path, SIGNOFF_DIR=str(run_folder)))
+    environ["PATH"] = f"{tools}{os.pathsep}{environ['PATH']}"
+    return root, environ, mark, run_folder
+
+
+def assert_ran_nothing(root, mark, run_folder):
+    assert not mark.exists()
+    assert not (root / "build").exists()
+    assert not any(run_folder.iterdir())
+
+
+@pytest.mark.parametrize("script", ["run.py", "signoff_bench.py"])
+def test_help_runs_nothing(bare_bench, script):
+    root, environ, mark, run_folder = bare_bench
+    path = root / "benches" / "celem2_strike" / script
+    completed = subprocess.run([sys.executable, str(path), "--help"], env=environ,
+                               capture_output=True, text=True, timeout=60)
+    print(completed.stdout)
+    assert completed.returncode == 0, completed.stderr
+    assert completed.stdout.startswith("usage:")
+    assert "whf_celem2_1" in completed.stdout
+    assert_ran_nothing(root, mark, run_folder)
+
+
+@pytest.mark.parametrize("script", ["run.py", "signoff_bench.py"])
+def test_import_runs_nothing(bare_bench, script):
+    root, environ, mark, run_folder = bare_bench
+    path = root / "benches" / "celem2_strike" / script
+    completed = subprocess.run([sys.executable, "-c", LOAD, str(path)], env=environ,
+                               capture_output=True, text=True, timeout=60)
+    assert completed.returncode == 0, completed.stderr
+    assert completed.stdout == ""
+    assert_ran_nothing(root, mark, run_folder)

@@ -538,11 +538,15 @@ def write_report(results, netlist_hash, hand):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=f"{CELL} static current study")
+    parser = argparse.ArgumentParser(
+        description=f"{CELL} static current study. Without options it runs every corner on the "
+                    f"extracted netlist, checks one held state by hand and writes "
+                    f"{REPORT.relative_to(ROOT)}.")
     parser.add_argument("--netlist", type=Path,
                         help=f"cell netlist, CDL or SPICE (default {EXTRACTED.relative_to(ROOT)})")
     parser.add_argument("--corner", action="append", help="corner by process name, repeatable")
-    parser.add_argument("--out", type=Path, default=RUN_FOLDER, help="run folder")
+    parser.add_argument("--out", type=Path, default=RUN_FOLDER,
+                        help=f"run folder (default {RUN_FOLDER.relative_to(ROOT)})")
     args = parser.parse_args(argv)
     default = args.netlist is None and not args.corner and args.out == RUN_FOLDER
 

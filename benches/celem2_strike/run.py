@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """whf_celem2_1 node strike runner"""
 
+import argparse
 import hashlib
 import math
 import os
@@ -483,7 +484,13 @@ def write_report(results, searches, run_seconds, netlist_hash):
     REPORT.write_text("\n".join(lines) + "\n")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description=f"whf_celem2_1 node strike study on the schematic at tt. It strikes CN, "
+                    f"CNB and Y in every state, runs one deck a case in "
+                    f"{RUN_FOLDER.relative_to(ROOT)} and writes {REPORT.relative_to(ROOT)}.")
+    parser.parse_args(argv)
+
     environment, netlist_hash = prepare_run_folder()
     template = TEMPLATE.read_text()
     results, run_seconds = [], []

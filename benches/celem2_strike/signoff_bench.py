@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # whf_celem2_1 CN strike bench for signoff
 
+import argparse
 import importlib.util
 import math
 import os
@@ -298,7 +299,16 @@ def run_bench(settings, environment):
     return figures(results)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description=f"{CELL} CN strike bench, started by signoff as the [[bench]] "
+                    f"celem2_strike of signoff/whichfirst.toml. It strikes CN in both agreeing "
+                    f"states on the netlist and corner that signoff gives, and prints the "
+                    f"figures as 'name = value' lines.",
+        epilog=f"It reads {', '.join(SETTINGS)} from the environment and writes its decks, "
+               f"logs and waveforms into SIGNOFF_DIR.")
+    parser.parse_args(argv)
+
     try:
         settings = read_settings(os.environ)
         values = run_bench(settings, dict(os.environ))
