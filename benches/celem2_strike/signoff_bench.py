@@ -206,6 +206,7 @@ def write_deck(settings, case):
         f".meas tran q_injected INTEG i(v.x1.vstrike) from=0 to={stop:g}",
         "",
         ".control",
+        "set num_threads=1",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -311,7 +312,7 @@ def main(argv=None):
 
     try:
         settings = read_settings(os.environ)
-        values = run_bench(settings, dict(os.environ))
+        values = run_bench(settings, dict(os.environ, OMP_NUM_THREADS="1"))
     except (OSError, RuntimeError, ValueError) as error:
         print(f"celem2_strike: {error}", file=sys.stderr, flush=True)
         return 1
