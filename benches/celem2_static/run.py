@@ -474,7 +474,7 @@ def write_report(results, netlist_hash, hand):
         "six copies of the cell, one for each state with its own supply, and runs one `op` "
         "in one ngspice process with one thread. The stored state is set with `.nodeset` on CN "
         "and CNB, and the runner fails if CN settles on the other side of VDD/2 or Y is not "
-        "its inverse.",
+        "its inverse. The runner prints the wall time of each run on the console.",
         "",
         "| Item | Value |",
         "|---|---|",
@@ -485,7 +485,7 @@ def write_report(results, netlist_hash, hand):
     for result in results:
         corner = result.corner
         lines.append(f"| Corner {corner.name} | {corner.section}, {corner.vdd:g} V, "
-                     f"{corner.temp:g} C, one run of {result.seconds:.2f} s |")
+                     f"{corner.temp:g} C |")
     lines += [
         f"| Limit | worst held state under {RATIO_LIMIT:g} times the median of all six states "
         f"and under {ABSOLUTE_LIMIT * 1e6:g} uA, so exactly {RATIO_LIMIT:g} times fails |",

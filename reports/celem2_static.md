@@ -13,14 +13,14 @@ signoff extract signoff/whichfirst.toml whf_celem2_1
 $PYTHON_EXE benches/celem2_static/run.py
 ```
 
-The runner writes one deck for each corner into build/celem2_static/. Each deck holds six copies of the cell, one for each state with its own supply, and runs one `op` in one ngspice process with one thread. The stored state is set with `.nodeset` on CN and CNB, and the runner fails if CN settles on the other side of VDD/2 or Y is not its inverse.
+The runner writes one deck for each corner into build/celem2_static/. Each deck holds six copies of the cell, one for each state with its own supply, and runs one `op` in one ngspice process with one thread. The stored state is set with `.nodeset` on CN and CNB, and the runner fails if CN settles on the other side of VDD/2 or Y is not its inverse. The runner prints the wall time of each run on the console.
 
 | Item | Value |
 |---|---|
 | Netlist | build/extracted/whf_celem2_1.spice from `signoff extract`, SHA-256 ea7c8ecf07722886 |
 | Models | cornerMOSlv.lib, loaded through the kit's .spiceinit |
-| Corner tt | mos_tt, 1.2 V, 25 C, one run of 0.28 s |
-| Corner ss | mos_ss, 1.08 V, 125 C, one run of 0.37 s |
+| Corner tt | mos_tt, 1.2 V, 25 C |
+| Corner ss | mos_ss, 1.08 V, 125 C |
 | Limit | worst held state under 10 times the median of all six states and under 1 uA, so exactly 10 times fails |
 
 ## Results

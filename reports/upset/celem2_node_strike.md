@@ -11,7 +11,7 @@ You regenerate this report with the following command from the repository root.
 $PYTHON_EXE benches/celem2_strike/run.py
 ```
 
-The runner writes one deck for each case from benches/celem2_strike/strike.sp into build/celem2_strike/ and runs ngspice there, one process at a time with one thread. Each deck, log and waveform stays in that folder, so you can rerun a case by hand with `PDK=ihp-sg13g2 ngspice -b <case>.sp` from that folder.
+The runner writes one deck for each case from benches/celem2_strike/strike.sp into build/celem2_strike/ and runs ngspice there, one process at a time with one thread. Each deck, log and waveform stays in that folder, so you can rerun a case by hand with `PDK=ihp-sg13g2 ngspice -b <case>.sp` from that folder. The runner prints the wall time of each run on the console.
 
 | Item | Value |
 |---|---|
@@ -24,7 +24,6 @@ The runner writes one deck for each case from benches/celem2_strike/strike.sp in
 | Time step | at most 1 ps over the whole run |
 | Upset | Y on the wrong side of VDD/2 at 5 ns after the strike |
 | Glitch width | first crossing of VDD/2 toward the wrong rail to the last return |
-| Wall time of one ngspice run, model load included | 2.1 s median, 1.9 s to 3.0 s over 18 runs |
 
 The polarity pushes the struck node toward the other rail. The injected charge is read back from an INTEG measurement on a 0 V source in series with the pulse and must match the set charge to 0.5 %. A positive charge in the table flows into the node. A held state with disagreeing inputs is set by driving both inputs to the value that gives the wanted CN and then moving one input at 200 ps. The runner checks Y and CN just before the strike.
 
