@@ -382,3 +382,15 @@ that covers it. The tests are in tests/ and run in CI.
      - The height test reads the prBoundary, and the level test uses the
        level count itself.
      - tests/test_layout.py
+   * - G8
+     - Studies that ran on --help and left the tree dirty
+     - ``benches/celem2_strike/run.py --help`` started the whole study, and
+       ``make test`` rewrote reports/celem2_static.md and
+       reports/upset/celem2_node_strike.md with new wall times.
+     - not graded
+     - Every command takes its options through argparse and answers --help
+       without running. The wall times are printed on the console and kept
+       out of the committed reports.
+     - tests/test_scripts.py, tests/test_celem2_static.py and
+       tests/test_celem2_strike.py (--help starts no ngspice and makes no
+       folder); ``git status`` after two runs of ``make studies``
