@@ -146,6 +146,11 @@ def test_gds_without_cell(tmp_path):
     ("cell_lef", "garbage\n", "no SITE"),
     ("make_tracks", "make_tracks Metal1 -x_pitch 0.48\n", "make_tracks Metal1 has no -x_offset"),
     ("rules", "{\"drc_rules\": ", "cannot parse rule file"),
+    ("drc_deck", "garbage\n", "states no rule as an area"),
+    ("pcell_tech", "{}", "has no techParams table"),
+    ("pcell_tech", '{"techParams": {"nmos_minW": "0.15u"}}', "lacks the size limits of nmos"),
+    ("magic_fet", "garbage\n", "has no Magic defaults for sg13_lv_nmos"),
+    ("models_lv", "garbage\n", "the kit's model libraries have no sg13_lv_nmos"),
 ])
 def test_garbled_text_inputs(tmp_path, key, content, message):
     path = tmp_path / f"garbled_{key}"
@@ -310,20 +315,6 @@ def test_device_limits_take_the_tightest_source(tmp_path, generated, key, old, n
     path = edited_source(tmp_path, generated, key, old, new)
     limits = template.generate(progress=lambda *_: None, **{key: path})["models"]["sg13_lv_nmos"]
     assert limits[field] == value
-
-
-@pytest.mark.parametrize("key, content, message", [
-    ("drc_deck", "garbage\n", "states no rule as an area"),
-    ("pcell_tech", "{}", "has no techParams table"),
-    ("pcell_tech", '{"techParams": {"nmos_minW": "0.15u"}}', "lacks the size limits of nmos"),
-    ("magic_fet", "garbage\n", "has no Magic defaults for sg13_lv_nmos"),
-    ("models_lv", "garbage\n", "the kit's model libraries have no sg13_lv_nmos"),
-])
-def test_garbled_device_inputs(tmp_path, key, content, message):
-    path = tmp_path / f"garbled_{key}"
-    path.write_text(content)
-    with pytest.raises(TemplateError, match=message):
-        template.generate(progress=lambda *_: None, **{key: path})
 
 
 def test_model_libraries_without_mos_fail(tmp_path):
