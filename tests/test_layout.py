@@ -262,10 +262,11 @@ def test_split_levels_too_close_fail(tmp_path, root, split_build):
         assemble(cells, "whf_test_split", folder).run()
 
 
-def test_split_gate_with_one_level_fails(tmp_path, root):
+@pytest.mark.parametrize("pads", ['"MP1": 2, ', ""])
+def test_split_gate_with_one_level_or_none_fails(pads, tmp_path, root):
     cells = tmp_path / "cells"
     shutil.copytree(root / CASES, cells)
-    edit(cells / "whf_test_split" / "layout.py", '"MP1": 2, "MN1": 0, ', '"MP1": 2, ')
+    edit(cells / "whf_test_split" / "layout.py", '"MP1": 2, "MN1": 0, ', pads)
     schematic = cdl.read(cells / "whf_test_split" / "whf_test_split.cdl", "whf_test_split")
     with pytest.raises(recipe.RecipeError, match="PADS: MP1 and MN1 have gates A and B, so each needs its own"):
         recipe.load("whf_test_split", schematic, cells)

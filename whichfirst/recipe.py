@@ -169,6 +169,9 @@ class Reader:
             row = 0 if self.is_pmos(finger) else 1
             levels.setdefault(column, [None, None])[row] = self.level("PADS", level, f"the gate contact of {finger}")
         pads = {}
+        for column in range(len(self.placed)):
+            if self.split(column):
+                levels.setdefault(column, [None, None])
         for column, (p_level, n_level) in levels.items():
             p, n = self.placed[column]
             if self.split(column):

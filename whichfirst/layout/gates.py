@@ -1,6 +1,6 @@
 # Gate poly and gate contacts
 
-from whichfirst.layout.placement import bridged, column_pin, device_x, length, pad_of
+from whichfirst.layout.placement import bridged, device_x, length, pad_of
 from whichfirst.layout.rules import LayoutError
 
 
@@ -34,8 +34,6 @@ def contact(assembly, x, y, net):
 def split(assembly, column, x, half, levels):
     """A column whose P and N gates are different nets: the poly is cut between two contacts."""
     p_name, n_name = assembly.recipe.columns[column]
-    if column_pin(assembly, column):
-        raise LayoutError(f"{assembly.cell}: a pin bar would join the split gates of {p_name} and {n_name}")
     bottom, top = span(assembly)
     p_y, n_y = assembly.level_y[levels[0]], assembly.level_y[levels[1]]
     pad = assembly.rule.pad_width() // 2
@@ -57,9 +55,6 @@ def draw(assembly):
             split(assembly, column, x, half, entry)
             continue
         net = gate_net(assembly, p_name)
-        if net != gate_net(assembly, n_name):
-            raise LayoutError(f"{assembly.recipe.path}: PADS: {p_name} and {n_name} have gates {net} and "
-                              f"{gate_net(assembly, n_name)}, so each needs its own level")
         bottom, top = span(assembly)
         assembly.canvas.box("GatPoly", x - half, bottom, x + half, top, net)
         if entry is not None:

@@ -51,7 +51,7 @@ def bridge_at(assembly, slot):
     if slot.kind != "boundary":
         return None
     for left, right, level in assembly.recipe.bridges:
-        if assembly.boundaries_of[right][0] is slot and left == right - 1:
+        if assembly.boundaries_of[right][0] is slot:
             return (left, right, level)
     return None
 
@@ -83,18 +83,18 @@ def slots(assembly):
     assembly.sequence, assembly.column_slots, assembly.boundaries_of = [], {}, {}
     column = 0
     for chain, rows in enumerate(assembly.chain_nodes):
-        previous = None
-        for k in range(len(rows["p"])):
+        count = len(rows["p"])
+        for k in range(count):
             boundary = Slot("boundary", (chain, k))
             assembly.sequence.append(boundary)
-            if previous is not None:
-                assembly.boundaries_of[column - 1] = (previous[0], boundary)
-            if k < len(rows["p"]) - 1:
+            if k:
+                assembly.boundaries_of[column - 1] = (left, boundary)
+            if k < count - 1:
                 slot = Slot("column", column)
                 assembly.sequence.append(slot)
                 assembly.column_slots[column] = slot
-                previous = (boundary,)
                 column += 1
+            left = boundary
     assembly.pin_slots = {pin: pin_boundary(assembly, pin, where) for pin, where in assembly.recipe.pins.items()
                           if where.kind == "boundary"}
 
