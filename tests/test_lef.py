@@ -1,5 +1,7 @@
 # LEF writer tests
 
+import copy
+import math
 import random
 import re
 import subprocess
@@ -67,11 +69,11 @@ def write_cdl(path, cell="whf_test_1", directions=DIRECTIONS):
     return path
 
 
-def build(tmp_path, kit, shapes, directions=DIRECTIONS, cell="whf_test_1"):
+def build(tmp_path, kit, shapes, directions=DIRECTIONS, cell="whf_test_1", report=None):
     gds = write_gds(tmp_path / f"{cell}.gds", kit, shapes)
     cdl = write_cdl(tmp_path / f"{cell}.cdl", cell, directions)
     out = tmp_path / "lef" / f"{cell}.lef"
-    return lef.write_lef(gds, cell, cdl, out, kit), out
+    return lef.write_lef(gds, cell, cdl, out, kit, report=report), out
 
 
 def blocks(text, start, end):
@@ -169,6 +171,8 @@ def test_cli_writes_lef(tmp_path, kit):
     print(run.stdout, run.stderr)
     assert run.returncode == 0
     assert "MACRO whf_test_1" in out.read_text()
+    for name in ("A", "Y"):
+        assert re.search(rf"pin {name} has( [1-9]\d*){{7}} Metal2 exits in the track phases( [\d.]+){{7}} um", run.stdout)
 
 
 def test_cli_fails_on_missing_gds(tmp_path, capsys):
@@ -184,7 +188,7 @@ def test_cli_fails_on_missing_gds(tmp_path, capsys):
 
 def fails(tmp_path, kit, shapes, match, directions=DIRECTIONS):
     with pytest.raises(LefError, match=match) as caught:
-        build(tmp_path, kit, shapes, directions)
+        build(tmp_path, kit, shapes, directions, report=print)
     print(caught.value)
     assert "whf_test_1" in str(caught.value)
 
@@ -393,6 +397,161 @@ def test_counter_notch(rule):
     assert lef.access_tracks(notched, rule) == [y]
     cut = boxes((0, y - half, wide, y + half)) - boxes((rule.landing - 5, y, wide - rule.landing + 5, y + half))
     assert lef.access_tracks(cut, rule) == []
+
+
+# Metal2 exits
+
+@pytest.fixture(scope="module")
+def exits(kit):
+    return lef.read_setup(kit).exits
+
+
+CELL_BOX = db.Box(0, 0, 3360, 3780)
+PIN_A = (1000, 900, 1300, 2100)
+PIN_Y = (2600, 900, 2900, 2100)
+
+
+def exit_shapes(metal2=(), via1=()):
+    """Seven-site cell with pins A and Y on two Metal1 tracks each and the given Metal2 and Via1 boxes."""
+    rails = [(0, -220, 3360, 220), (0, 3560, 3360, 4000)]
+    return {
+        "prBoundary": [(0, 0, 3360, 3780)],
+        "Metal1": rails + [PIN_A, PIN_Y],
+        "Metal1_pin": rails + [PIN_A, PIN_Y],
+        "Metal1_text": [("VSS", 1680, 0), ("VDD", 1680, 3780), ("A", 1150, 1500), ("Y", 2750, 1500)],
+        "Via1": list(via1),
+        "Metal2": list(metal2),
+    }
+
+
+def strips(left_edge, right_edge):
+    """Full-height Metal2 strips ending at left_edge and starting at right_edge."""
+    return [(left_edge - 200, 0, left_edge, 3780), (right_edge, 0, right_edge + 200, 3780)]
+
+
+def counts(pin, exits, metal2=(), via1=()):
+    tracks, _ = lef.metal2_exits(boxes(pin), boxes(*metal2), boxes(*via1), exits, CELL_BOX)
+    print(pin, [len(found) for found in tracks])
+    return [len(found) for found in tracks]
+
+
+def test_phases(exits):
+    print(lef.track_phases(exits))
+    assert lef.track_phases(exits) == [0, 360, 300, 240, 180, 120, 60]
+    assert len(lef.track_phases(exits)) == exits.pitch // math.gcd(exits.pitch, exits.site)
+
+
+def test_flipped_cell_meets_same_phases(exits):
+    phases = set(lef.track_phases(exits))
+    for sites in range(1, 14):
+        width = sites * exits.site
+        flipped = {(width + column * exits.site - exits.offset) % exits.pitch for column in range(len(phases))}
+        assert flipped == phases
+
+
+def test_exits_hand_count(exits):
+    # A landing of 0.29 um fits a 0.3 um pin at x 1.0..1.3 with its centre on 1.145, 1.15 or 1.155.
+    # No track sits there (all phases put tracks on multiples of 0.06), so every exit jogs.
+    # Tracks of 0.725..1.575 um are within a pitch of 0.42: two in each phase, and 0.72 is 5 nm too far.
+    tracks, _ = lef.metal2_exits(boxes((1000, 1000, 1300, 2000)), db.Region(), db.Region(), exits, CELL_BOX)
+    print(tracks)
+    assert tracks == [[840, 1260], [780, 1200], [1140, 1560], [1080, 1500], [1020, 1440], [960, 1380], [900, 1320]]
+
+    # Shifted left by 5 nm, the centre may sit on 1.14, which is on track in the 0.3 um phase only.
+    # That phase now reaches 0.72 as well, one pitch exactly from 1.14.
+    tracks, _ = lef.metal2_exits(boxes((995, 1000, 1295, 2000)), db.Region(), db.Region(), exits, CELL_BOX)
+    print(tracks)
+    assert tracks == [[840, 1260], [780, 1200], [720, 1140, 1560], [1080, 1500], [1020, 1440], [960, 1380],
+                      [900, 1320]]
+
+
+def test_exits_without_metal2(tmp_path, kit):
+    lines = []
+    build(tmp_path, kit, exit_shapes(), report=lines.append)
+    print("\n".join(lines))
+    assert len(lines) == 2
+    assert all(line.split(" Metal2")[0].endswith(" 2 2 2 2 2 2 2") for line in lines)
+
+
+def test_exits_at_clearance(tmp_path, kit, exits):
+    # Clear tracks 0.96 to 1.32 um, one of each phase, by exactly Mn_b plus half a wire.
+    assert counts(PIN_A, exits, strips(650, 1630)) == [1] * 7
+    build(tmp_path, kit, exit_shapes(strips(650, 1630)))
+
+
+@pytest.mark.parametrize("left_edge, right_edge, phase", [(655, 1630, "0.12"), (650, 1625, "0.06")])
+def test_exits_one_step_closer(tmp_path, kit, left_edge, right_edge, phase):
+    fails(tmp_path, kit, exit_shapes(strips(left_edge, right_edge)),
+          rf"pin A has no free Metal2 exit in the track phase {phase} um; the nearest shape in the way is Metal2")
+
+
+@pytest.mark.parametrize("left_edge, right_edge, phase, expected", [
+    (590, 1510, "0", [0, 1, 1, 1, 1, 1, 1]),
+    (650, 1570, "0.06", [1, 1, 1, 1, 1, 1, 0]),
+])
+def test_exits_least_phase(tmp_path, kit, exits, left_edge, right_edge, phase, expected):
+    assert counts(PIN_A, exits, strips(left_edge, right_edge)) == expected
+    fails(tmp_path, kit, exit_shapes(strips(left_edge, right_edge)),
+          rf"pin A has no free Metal2 exit in the track phase {phase} um;.* \({' '.join(map(str, expected))} exits")
+
+
+def test_exits_up_or_down(tmp_path, kit, exits):
+    above, below = (0, 2800, 3360, 3000), (0, 400, 3360, 600)
+    open_counts = counts(PIN_A, exits)
+    assert counts(PIN_A, exits, [above]) == open_counts
+    assert counts(PIN_A, exits, [below]) == open_counts
+    assert counts(PIN_A, exits, [above, below]) == [0] * 7
+    build(tmp_path, kit, exit_shapes([above]))
+    fails(tmp_path, kit, exit_shapes([above, below]),
+          r"pin A has no free Metal2 exit in the track phase 0 um; the nearest shape in the way is "
+          r"Metal2 at \(0, 0.4\) to \(3.36, 0.6\) um")
+
+
+def test_exits_via1_space(exits):
+    # Landings fit this pin only at y 1.145 um, centred at x 1.145 to 1.155 um.
+    # Exits to the left use the cut at 1.145 and those to the right the cut at 1.155.
+    pin = (1000, 1000, 1300, 1290)
+    assert counts(pin, exits, via1=[(1470, 1050, 1660, 1240)]) == counts(pin, exits) == [2] * 7
+    assert counts(pin, exits, via1=[(1465, 1050, 1655, 1240)]) == [1] * 7
+    assert counts(pin, exits, via1=[(1460, 1050, 1650, 1240)]) == [1] * 7
+    assert counts(pin, exits, via1=[(1455, 1050, 1645, 1240)]) == [0] * 7
+
+
+def test_cli_fails_on_blocked_pin(tmp_path, kit):
+    gds = write_gds(tmp_path / "whf_test_1.gds", kit, exit_shapes([(0, 2800, 3360, 3000), (0, 400, 3360, 600)]))
+    cdl = write_cdl(tmp_path / "whf_test_1.cdl")
+    out = tmp_path / "whf_test_1.lef"
+    run = subprocess.run([sys.executable, "-m", "whichfirst.lef", "whf_test_1", "--gds", str(gds), "--cdl", str(cdl),
+                          "--out", str(out)], cwd=REPO, capture_output=True, text=True)
+    print(run.stdout, run.stderr)
+    assert run.returncode == 1
+    assert "pin A has 0 0 0 0 0 0 0 Metal2 exits" in run.stdout
+    assert "pin A has no free Metal2 exit" in run.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("path, value, match", [
+    (("tracks", "make_tracks", "metal2"), None, r"template lacks 'metal2'"),
+    (("tracks", "make_tracks", "metal2", "x_pitch"), None, r"template lacks 'x_pitch'"),
+    (("tracks", "make_tracks", "metal2", "x_pitch"), 0.4205, r"x_pitch of 0.4205 um is off the 0.001 um database grid"),
+    (("tracks", "make_tracks", "metal2", "x_pitch"), 0.422, r"x_pitch of 0.422 um is not a positive multiple"),
+    (("tracks", "make_tracks", "metal2", "x_pitch"), 0, r"x_pitch of 0 um is not a positive multiple"),
+    (("tracks", "make_tracks", "metal2", "x_pitch"), "0.42", r"x_pitch is '0.42', not a length in um"),
+    (("tracks", "make_tracks", "metal2", "x_offset"), 0.001, r"x_offset of 0.001 um is off the manufacturing grid"),
+    (("rules", "Mn_b"), None, r"template lacks 'Mn_b'"),
+])
+def test_garbled_exit_template(kit, path, value, match):
+    broken = copy.deepcopy(kit)
+    table = broken
+    for key in path[:-1]:
+        table = table[key]
+    if value is None:
+        del table[path[-1]]
+    else:
+        table[path[-1]] = value
+    with pytest.raises(LefError, match=match) as caught:
+        lef.read_setup(broken)
+    print(caught.value)
 
 
 # Rectangles

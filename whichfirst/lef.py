@@ -1,6 +1,7 @@
 # LEF abstract writer
 
 import argparse
+import math
 import sys
 from dataclasses import dataclass
 from decimal import Decimal
@@ -33,6 +34,31 @@ class AccessRule:
     grid: int
 
 
+# A Metal2 exit leaves a signal pin on a vertical Metal2 track of make_tracks.
+# Its Via1 cut (V1_a) sits with its Metal1 landing (as for AccessRule) wholly
+# inside the pin, centred on the manufacturing grid in x and y. Every grid y
+# is tried, not only the Metal1 tracks. At each y the via goes to the legal
+# position nearest the track, and a horizontal Metal2 jog of width Mn_a joins
+# it to the track when the two differ, at most one pitch apart. From there a
+# Metal2 wire of width Mn_a runs on the track to the top or the bottom cell
+# edge. The Metal2 landing is the same square as the Metal1 landing, because
+# the template has no Metal2 end enclosure of Via1. Landing, jog and wire keep
+# Mn_b from every cell Metal2 shape and the cut keeps V1_b from every cell
+# Via1 cut, both measured Euclidean as in the kit's DRC deck. Cell Metal2 on
+# the pin's own net blocks as well, because the LEF gives all of it as OBS.
+@dataclass(frozen=True)
+class ExitRule:
+    cut: int
+    landing: int
+    cut_space: int
+    wire: int
+    space: int
+    pitch: int
+    offset: int
+    site: int
+    grid: int
+
+
 @dataclass(frozen=True)
 class Setup:
     dbu: float
@@ -42,13 +68,23 @@ class Setup:
     layers: dict
     rails: dict
     access: AccessRule
+    exits: ExitRule
 
 
 def steps(microns, dbu, what):
+    if isinstance(microns, bool) or not isinstance(microns, (int, float)):
+        raise LefError(f"template {what} is {microns!r}, not a length in um")
     value = Decimal(repr(microns)) / Decimal(repr(dbu))
     if value != value.to_integral_value():
         raise LefError(f"template {what} of {microns} um is off the {dbu} um database grid")
     return int(value)
+
+
+def grid_steps(microns, dbu, grid, what):
+    value = steps(microns, dbu, what)
+    if value <= 0 or value % grid:
+        raise LefError(f"template {what} of {microns} um is not a positive multiple of the manufacturing grid")
+    return value
 
 
 def read_setup(template):
@@ -57,6 +93,7 @@ def read_setup(template):
         dbu = cell["dbu"]
         tracks = template["tracks"]
         metal1 = tracks["make_tracks"]["metal1"]
+        metal2 = tracks["make_tracks"]["metal2"]
         rules = template["rules"]
         layers = {name: tuple(template["layers"][name])
                   for name in ("prBoundary", "Metal1", "Metal1_pin", "Metal1_text", "Via1", "Metal2",
@@ -73,9 +110,25 @@ def read_setup(template):
             track_pitch=steps(metal1["y_pitch"], dbu, "Metal1 make_tracks y_pitch"),
             grid=steps(tracks["lef"]["manufacturing_grid"], dbu, "manufacturing grid"),
         )
+        if access.grid <= 0:
+            raise LefError(f"template manufacturing grid of {tracks['lef']['manufacturing_grid']} um is not positive")
+        offset = steps(metal2["x_offset"], dbu, "Metal2 make_tracks x_offset")
+        if offset % access.grid:
+            raise LefError(f"template Metal2 make_tracks x_offset of {metal2['x_offset']} um "
+                           f"is off the manufacturing grid")
+        exits = ExitRule(
+            cut=steps(rules["V1_a"], dbu, "V1_a"),
+            landing=access.landing,
+            cut_space=steps(rules["V1_b"], dbu, "V1_b"),
+            wire=steps(rules["Mn_a"], dbu, "Mn_a"),
+            space=steps(rules["Mn_b"], dbu, "Mn_b"),
+            pitch=grid_steps(metal2["x_pitch"], dbu, access.grid, "Metal2 make_tracks x_pitch"),
+            offset=offset,
+            site=grid_steps(cell["site_width"], dbu, access.grid, "site width"),
+            grid=access.grid,
+        )
         return Setup(dbu=dbu, height=steps(cell["height"], dbu, "cell height"), site=cell["site"],
-                     site_width=steps(cell["site_width"], dbu, "site width"), layers=layers, rails=rails,
-                     access=access)
+                     site_width=exits.site, layers=layers, rails=rails, access=access, exits=exits)
     except (KeyError, TypeError) as error:
         raise LefError(f"template lacks {error}; regenerate it with python -m whichfirst.template") from None
 
@@ -196,45 +249,150 @@ def check_rails(shapes, setup, box, where):
 
 # Access points
 
+def doubled(region):
+    """The region with every coordinate doubled, so that a landing's half side is a whole number."""
+    return region.transformed(db.ICplxTrans(2.0)).merged()
+
+
+def via_spans(pin, y, landing, grid):
+    """Ranges in dbu of the grid x where a landing centred at height y lies inside the doubled pin."""
+    bounds = pin.bbox()
+    band = db.Box(bounds.left - 2, 2 * y - landing, bounds.right + 2, 2 * y + landing)
+
+    # Block every x where the band leaves the pin
+    blocked = []
+    for polygon in (db.Region(band) - pin).each():
+        for piece in polygon.decompose_trapezoids(db.Polygon.TD_simple):
+            blocked.append((piece.bbox().left, piece.bbox().right))
+
+    # Find the free stretches
+    start = band.left
+    stretches = []
+    for left, right in sorted(blocked):
+        if left > start:
+            stretches.append((start, left))
+        start = max(start, right)
+    if band.right > start:
+        stretches.append((start, band.right))
+
+    # Fit landings centred on the grid
+    step = 2 * grid
+    spans = []
+    for left, right in stretches:
+        first = -((left + landing) // -step) * step
+        last = (right - landing) // step * step
+        if first <= last:
+            spans.append((first // 2, last // 2))
+    return spans
+
+
 def access_tracks(region, rule):
     """Heights in dbu of the Metal1 tracks that hold an access point in region."""
     if region.is_empty():
         return []
+    pin = doubled(region)
+    first = -((pin.bbox().bottom // 2 - rule.track_offset) // -rule.track_pitch)
+    last = (pin.bbox().top // 2 - rule.track_offset) // rule.track_pitch
+    heights = [rule.track_offset + k * rule.track_pitch for k in range(first, last + 1)]
+    return [y for y in heights if via_spans(pin, y, rule.landing, rule.grid)]
 
-    # Double every coordinate so that the landing's half side is a whole number.
-    doubled = region.transformed(db.ICplxTrans(2.0)).merged()
-    bounds = doubled.bbox()
-    side = rule.landing
+
+# Metal2 exits
+
+def track_phases(rule):
+    """Offsets in dbu of the Metal2 tracks in cell coordinates, one for each placement column."""
+    # A flipped (MY) cell meets the same phases, because its width is whole sites and the track offset is 0.
+    count = rule.pitch // math.gcd(rule.pitch, rule.site)
+    return [(rule.offset - column * rule.site) % rule.pitch for column in range(count)]
+
+
+def gap(first, second):
+    """Squared Euclidean distance between two boxes given as (left, bottom, right, top)."""
+    dx = max(0, second[0] - first[2], first[0] - second[2])
+    dy = max(0, second[1] - first[3], first[1] - second[3])
+    return dx * dx + dy * dy
+
+
+def too_close(box, obstacles, space):
+    return next((obstacle for obstacle in obstacles if gap(box, obstacle) < space * space), None)
+
+
+def exit_blockers(x_via, x_track, y, rule, bounds, metal2, cuts):
+    """Obstacles in the way of the exits up and down, empty if either exit is free; boxes in doubled dbu."""
+    via, track, height = 2 * x_via, 2 * x_track, 2 * y
+    landing, wire = rule.landing, rule.wire
+
+    # Check cut, landing and jog
+    cut = (via - rule.cut, height - rule.cut, via + rule.cut, height + rule.cut)
+    blocker = too_close(cut, cuts, 2 * rule.cut_space)
+    if blocker:
+        return [blocker]
+    boxes = [(via - landing, height - landing, via + landing, height + landing)]
+    if via != track:
+        boxes.append((min(via, track), height - wire, max(via, track), height + wire))
+    for box in boxes:
+        blocker = too_close(box, metal2, 2 * rule.space)
+        if blocker:
+            return [blocker]
+
+    # Try the wire up, then down
+    blockers = []
+    for wire_box in ((track - wire, height - wire, track + wire, 2 * bounds.top),
+                     (track - wire, 2 * bounds.bottom, track + wire, height + wire)):
+        blocker = too_close(wire_box, metal2, 2 * rule.space)
+        if not blocker:
+            return []
+        blockers.append(blocker)
+    return blockers
+
+
+def metal2_exits(region, metal2, via1, rule, bounds):
+    """Tracks with a free Metal2 exit from the pin region in each phase, and what blocks the other tracks.
+
+    Each phase gets a sorted list of track x in dbu and a dict of blocking
+    shapes, from doubled (left, bottom, right, top) to layer name and box.
+    """
+    phases = track_phases(rule)
+    found = [set() for _ in phases]
+    blocked = [{} for _ in phases]
+    if region.is_empty():
+        return [[] for _ in phases], blocked
+
+    # Gather obstacles in doubled dbu
+    shapes = {}
+    for layer, obstacles in (("Metal2", metal2), ("Via1", via1)):
+        for box in rectangles(obstacles):
+            shapes[(2 * box.left, 2 * box.bottom, 2 * box.right, 2 * box.top)] = (layer, box)
+    metal2_boxes = [key for key, (layer, _) in shapes.items() if layer == "Metal2"]
+    cut_boxes = [key for key, (layer, _) in shapes.items() if layer == "Via1"]
+
+    # Walk the grid heights that fit a landing
+    pin = doubled(region)
     step = 2 * rule.grid
-    first = -((bounds.bottom // 2 - rule.track_offset) // -rule.track_pitch)
-    last = (bounds.top // 2 - rule.track_offset) // rule.track_pitch
+    first = -((pin.bbox().bottom + rule.landing) // -step) * step // 2
+    last = (pin.bbox().top - rule.landing) // step * step // 2
+    for y in range(first, last + 1, rule.grid):
+        spans = via_spans(pin, y, rule.landing, rule.grid)
+        if not spans:
+            continue
+        low, high = spans[0][0] - rule.pitch, spans[-1][1] + rule.pitch
 
-    found = []
-    for k in range(first, last + 1):
-        y = rule.track_offset + k * rule.track_pitch
-        band = db.Box(bounds.left - 2, 2 * y - side, bounds.right + 2, 2 * y + side)
-
-        # Block every x where the band leaves the pin
-        blocked = []
-        for polygon in (db.Region(band) - doubled).each():
-            for piece in polygon.decompose_trapezoids(db.Polygon.TD_simple):
-                blocked.append((piece.bbox().left, piece.bbox().right))
-
-        # Fit a landing centred on the grid into each free stretch
-        start = band.left
-        stretches = []
-        for left, right in sorted(blocked):
-            if left > start:
-                stretches.append((start, left))
-            start = max(start, right)
-        if band.right > start:
-            stretches.append((start, band.right))
-        for left, right in stretches:
-            centre = -((left + side) // -step) * step
-            if centre + side <= right:
-                found.append(y)
-                break
-    return found
+        # Try each track within a pitch of the pin
+        for index, phase in enumerate(phases):
+            start = phase - (phase - low) // rule.pitch * rule.pitch
+            for track in range(start, high + 1, rule.pitch):
+                if track in found[index]:
+                    continue
+                x_via = min((min(max(track, left), right) for left, right in spans),
+                            key=lambda x: (abs(x - track), x))
+                if abs(x_via - track) > rule.pitch:
+                    continue
+                blockers = exit_blockers(x_via, track, y, rule, bounds, metal2_boxes, cut_boxes)
+                if blockers:
+                    blocked[index].update((key, shapes[key]) for key in blockers)
+                else:
+                    found[index].add(track)
+    return [sorted(tracks) for tracks in found], blocked
 
 
 # Output
@@ -302,8 +460,35 @@ def lef_text(cell, source, box, setup, directions, ports, obstructions, um):
     return "\n".join(lines) + "\n"
 
 
-def write_lef(gds_path, cell, cdl_path, out_path, template):
-    """Write the LEF abstract of cell and return its text."""
+def check_exits(shapes, metal2, via1, setup, box, where, um, report):
+    """Count the Metal2 exits of every signal pin in each track phase and refuse a pin without one."""
+    phases = track_phases(setup.exits)
+    offsets = " ".join(um(phase) for phase in phases)
+    failure = None
+    for name, region in shapes.items():
+        if name in setup.rails:
+            continue
+        tracks, blocked = metal2_exits(region, metal2, via1, setup.exits, box)
+        counts = " ".join(str(len(found)) for found in tracks)
+        if report:
+            report(f"{where}: pin {name} has {counts} Metal2 exits in the track phases {offsets} um")
+
+        # Name the first empty phase and its nearest blocking shape
+        empty = [index for index, found in enumerate(tracks) if not found]
+        if failure is None and empty:
+            bounds = region.bbox()
+            pin = (2 * bounds.left, 2 * bounds.bottom, 2 * bounds.right, 2 * bounds.top)
+            nearest = min(blocked[empty[0]], key=lambda key: (gap(pin, key), key))
+            layer, shape = blocked[empty[0]][nearest]
+            failure = (f"{where}: pin {name} has no free Metal2 exit in the track phase {um(phases[empty[0]])} um; "
+                       f"the nearest shape in the way is {layer} at {spot(shape, um)} "
+                       f"({counts} exits in the phases {offsets} um)")
+    if failure:
+        raise LefError(failure)
+
+
+def write_lef(gds_path, cell, cdl_path, out_path, template, report=None):
+    """Write the LEF abstract of cell and return its text; report takes one line of Metal2 exits a pin."""
     setup = read_setup(template)
     where = f"{cell}: {gds_path}"
     directions = read_pininfo(cdl_path, cell)
@@ -340,6 +525,7 @@ def write_lef(gds_path, cell, cdl_path, out_path, template):
         if count < 2:
             raise LefError(f"{where}: pin {name} has {count} access point{'s' if count != 1 else ''} "
                            f"on the Metal1 tracks and needs at least 2")
+    check_exits(shapes, metal2, via1, setup, box, where, um, report)
 
     # Cut into rectangles
     ports = {name: [rectangles(db.Region(polygon)) for polygon in region.each()] for name, region in shapes.items()}
@@ -377,7 +563,7 @@ def main(argv=None):
     cdl = args.cdl or f"cells/{args.cell}/{args.cell}.cdl"
     out = args.out or f"views/lef/{args.cell}.lef"
     try:
-        write_lef(gds, args.cell, cdl, out, load_template(args.template))
+        write_lef(gds, args.cell, cdl, out, load_template(args.template), report=print)
     except (LefError, TemplateError) as error:
         print(f"{GENERATOR}: error: {error}", file=sys.stderr)
         return 1
