@@ -31,7 +31,7 @@ def read_gds(path):
 
 def test_contacted_pitch_matches_hand_calculation(celem_build):
     _, _, assembly = celem_build
-    # MPY (0.8 um) and MPKI (0.5 um) share the VDD contact between their columns
+    # MPY (0.8 um) and MPKI (0.3 um) share the VDD contact between their columns
     wide = CNT_A / 2 + CNT_F + 0.13 / 2
     narrow = CNT_A / 2 + CNT_C + GAT_D + 0.13 / 2
     assert boundary_x(assembly, 1) - column_x(assembly, "MPY") == pytest.approx(wide)
@@ -66,8 +66,50 @@ def test_pins_sit_on_their_devices(celem_build):
     _, gds, assembly = celem_build
     source, top = read_gds(gds)
     labels = {text.string: text.x for text in db.Texts(top.begin_shapes_rec(source.layer(8, 25))).each()}
-    assert labels["A"] == round(column_x(assembly, "MPA") * 1000)
-    assert labels["B"] == round(column_x(assembly, "MPB") * 1000)
+    assert labels["A"] == round(column_x(assembly, "MPKA") * 1000)
+    assert labels["B"] == round(column_x(assembly, "MPFS") * 1000)
+
+
+def test_second_metal_keeps_clear_of_every_pin(celem_build):
+    _, gds, _ = celem_build
+    source, top = read_gds(gds)
+    metal2 = list(db.Region(top.begin_shapes_rec(source.layer(10, 0))).each())
+    pins = [box.bbox() for box in db.Region(top.begin_shapes_rec(source.layer(8, 2))).each()
+            if box.bbox().width() < 1000]
+    gaps = []
+    for pin in pins:
+        for shape in metal2:
+            box = shape.bbox()
+            assert box.right <= pin.left or box.left >= pin.right, f"Metal2 {box} over pin {pin}"
+            gaps.append(pin.left - box.right if box.right <= pin.left else box.left - pin.right)
+    print(f"least Metal2 gap to a pin: {min(gaps)} nm")
+    # one Metal2 width and spacing (0.20 + 0.21 um); the widened gaps stop exactly there
+    assert min(gaps) == 410
+
+
+def test_rising_pin_holds_two_tracks_below_the_rail(celem_build):
+    _, gds, _ = celem_build
+    source, top = read_gds(gds)
+    pins = [box.bbox() for box in db.Region(top.begin_shapes_rec(source.layer(8, 2))).each()
+            if box.bbox().width() < 1000 and box.bbox().height() < 1500]
+    assert len(pins) == 2
+    for pin in pins:
+        # Metal1 tracks every 0.48 um; a 0.29 um Via1 landing must fit around two of them
+        tracks = [y for y in range(0, 3780, 480) if pin.bottom + 145 <= y <= pin.top - 145]
+        assert len(tracks) >= 2, f"pin {pin} holds tracks {tracks}"
+        assert 3560 - pin.top >= 180
+
+
+def test_narrow_device_keeps_its_channel_width(celem_build):
+    _, gds, assembly = celem_build
+    source, top = read_gds(gds)
+    channels = (db.Region(top.begin_shapes_rec(source.layer(1, 0)))
+                & db.Region(top.begin_shapes_rec(source.layer(5, 0))))
+    x = round(column_x(assembly, "MNKA") * 1000)
+    heights = [box.bbox().height() for box in channels.each() if box.bbox().left < x < box.bbox().right
+               and box.bbox().top < 1500]
+    # MNKA is 0.2 um wide, narrower than the 0.3 um its contacts need
+    assert heights == [200]
 
 
 # Rules
@@ -117,8 +159,8 @@ def test_level_equal_to_count_fails(cell_copy, root, celem_build):
     os.chdir(root)
     folder, _, assembly = celem_build
     count = len(assembly.level_y)
-    edit(cell_copy / "whf_celem2_1" / "layout.py", '"MPA": 1,', f'"MPA": {count},')
-    with pytest.raises(layout.LayoutError, match=f"PADS: the gate contact of MPA is on level {count}"):
+    edit(cell_copy / "whf_celem2_1" / "layout.py", '"MPF": 0,', f'"MPF": {count},')
+    with pytest.raises(layout.LayoutError, match=f"PADS: the gate contact of MPF is on level {count}"):
         assemble(cell_copy, "whf_celem2_1", folder).run()
 
 
@@ -131,18 +173,21 @@ def test_last_level_is_taken(cell_copy, root, celem_build):
 
 # each case: recipe edits, then the start of the message that must stop the assembly
 REFUSED = {
-    "gate without contact": ([('"MPA": 1, ', "")], "PADS: the gate A of MPA and MNA has no contact"),
-    # CN on Metal1 at level 1 runs from the bridge over the A gate contact to MPF
-    "Metal1 wire over another net": ([('("CN", 1)', '("CN", 1, "Metal1")')], "Metal1 of A and CN meet"),
-    # B and CN both on level 2, where the B wire reaches from MPB to MPFS past MPF
-    "Metal2 wires of two nets on one level": ([('"MPF": 1,', '"MPF": 2,'), ('("CN", 1)', '("CN", 2)')],
-                                              "Metal2 of B and CN meet"),
-    # VSS in the N row spans NM, so it needs track 1, and the N contacts are too short for it
-    "second row wire over another": ([('("NM", "n")]', '("NM", "n"), ("VSS", "n")]')],
-                                     "ROW_WIRES: wire VSS needs track 1 of the n row"),
-    "wire with one anchor": ([('("CNB", 0)', '("CNB", 2)')],
+    "gate without contact": ([('"MPF": 0, ', "")], "PADS: the gate CN of MPF and MNF has no contact"),
+    # B on Metal1 at level 0 runs from MPKB over the CNB gate contact of MPKWB
+    "Metal1 wire over another net": ([('"MPKB": 1,', '"MPKB": 0,'), ('"MPB.0": 1,', '"MPB.0": 0,'),
+                                      ('("B", 1, "Metal1")', '("B", 0, "Metal1")')], "Metal1 of B and CN meet"),
+    # CNB on Metal2 at level 0 lies under the CN wire that runs there from the bridge to the keeper
+    "Metal2 wires of two nets on one level": ([('("CNB", 0, "Metal1")', '("CNB", 0)')], "Metal2 of CN and CNB meet"),
+    "Metal2 across a pin": ([('("B", 2, "Metal1")', '("B", 2, "Metal2")')],
+                            "WIRES: wire B on level 2 crosses the x-range of pin B"),
+    "row wire across a pin": ([('("NM", "n")]', '("NM", "n"), ("VSS", "n")]')],
+                              "ROW_WIRES: wire VSS in the n row crosses the x-range of pin"),
+    "wire with one anchor": ([('("CNB", 0, "Metal1")', '("CNB", 2, "Metal1")')],
                              "WIRES: wire CNB on level 2 meets 1 gate contact, pin or joined contact of CNB there "
                              "and needs two"),
+    "drop where one row lacks the net": ([('("CN", "MPKWB", 2, 0)', '("PM", "MPA.0", 2, 0)')],
+                                         "DROPS: no boundary beside MPA.0 carries PM in both rows"),
 }
 
 
@@ -169,9 +214,9 @@ def test_sizing_and_schematic_must_agree(cell_copy, root):
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("ng=1\nMPB", "ng=2\nMPB", "MPA is sg13_lv_pmos W/L 0.8/0.13 nf 1 m 1 in the sizing table and "
-                               "sg13_lv_pmos W/L 0.8/0.13 nf 2 m 1"),
-    ("MPA PM A VDD VDD sg13_lv_pmos m=1", "MPA PM A VDD VDD sg13_lv_pmos m=2", "nf 1 m 2 in the schematic"),
+    ("ng=2\nMPB", "ng=1\nMPB", "MPA is sg13_lv_pmos W/L 1.6/0.13 nf 2 m 1 in the sizing table and "
+                               "sg13_lv_pmos W/L 1.6/0.13 nf 1 m 1"),
+    ("MPA PM A VDD VDD sg13_lv_pmos m=1", "MPA PM A VDD VDD sg13_lv_pmos m=2", "nf 2 m 2 in the schematic"),
 ])
 def test_sizing_compares_fingers_and_multiplier(cell_copy, root, old, new, words):
     os.chdir(root)
@@ -202,7 +247,7 @@ def test_missing_device_is_named(cell_copy, root):
 
 def test_cli_reports_errors_in_one_line(cell_copy, root, tmp_path, capsys):
     os.chdir(root)
-    edit(cell_copy / "whf_celem2_1" / "layout.py", '"A": "MPA"', '"A": "MPB"')
+    edit(cell_copy / "whf_celem2_1" / "layout.py", '"A": ("MPKA", "up")', '"A": ("MPKB", "up")')
     shutil.copytree(cell_copy, tmp_path / "project" / "cells")
     for name in ("tech",):
         shutil.copytree(root / name, tmp_path / "project" / name)
@@ -212,7 +257,7 @@ def test_cli_reports_errors_in_one_line(cell_copy, root, tmp_path, capsys):
     finally:
         os.chdir(root)
     error = capsys.readouterr().err
-    assert error.count("\n") == 1 and "PINS: pin A is at MPB" in error
+    assert error.count("\n") == 1 and "PINS: pin A is at MPKB" in error
 
 
 # Split gates

@@ -13,9 +13,11 @@ KEYS = {
     "COLUMNS": "P and N device of each column, left to right, with BREAK between chains of diffusion",
     "PADS": "gate contact level of a device, {device: level}",
     "BRIDGES": "one gate contact shared by two neighbouring columns, (left device, right device, level)",
-    "WIRES": "wire between the rows, (net, level) or (net, level, layer)",
+    "JOINS": "poly strip without a contact between the gates of two neighbouring columns, (left device, right device, level)",
+    "DROPS": "P and N contacts of a net led to a level each instead of strapped, (net, device beside them, P level, N level)",
+    "WIRES": "wire between the rows, (net, level), (net, level, layer) or (net, level, layer, first device, last device)",
     "ROW_WIRES": "Metal2 wire inside a row, (net, row)",
-    "PINS": "pin of each signal port, {port: device}",
+    "PINS": "pin of each signal port, {port: device} or {port: (device, \"up\")}",
     "LEFT": "net on the left of the first device of a row, {device: net}",
 }
 REQUIRED = ("COLUMNS", "PADS", "PINS")
@@ -30,6 +32,7 @@ class Pin:
     kind: str                 # column, pad or boundary
     column: int
     row: str = ""
+    up: bool = False          # a column pin that rises from its gate contact into the P row
 
 
 @dataclass
@@ -37,6 +40,15 @@ class Wire:
     net: str
     level: int
     layer: str
+    span: tuple = None        # first and last column that the wire may reach
+
+
+@dataclass
+class Drop:
+    net: str
+    column: int               # a column beside the boundary
+    p_level: int
+    n_level: int
 
 
 @dataclass
@@ -46,6 +58,8 @@ class Recipe:
     chain_ends: list          # column index after the last column of each chain
     pads: dict                # column: level, or (P level, N level) for a split gate
     bridges: list             # (left column, right column, level)
+    joins: list               # (left column, right column, level)
+    drops: list
     wires: list
     row_wires: list           # (net, row)
     pins: dict
@@ -183,39 +197,68 @@ class Reader:
                 self.fail("PADS", f"{p} and {n} share gate {self.gate(p)}; give one of them a level, not both")
             else:
                 pads[column] = p_level if p_level is not None else n_level
+        self.pad_levels = pads
         return pads
 
-    def bridges(self, value):
+    def bridges(self, value, key="BRIDGES", what="bridge"):
         if not isinstance(value, (list, tuple)):
-            self.fail("BRIDGES", "must be a list of (left device, right device, level)")
+            self.fail(key, "must be a list of (left device, right device, level)")
         bridges = []
         for entry in value:
             if not isinstance(entry, (list, tuple)) or len(entry) != 3:
-                self.fail("BRIDGES", f"{entry!r} is not (left device, right device, level)")
-            left, right = (self.column_of[self.finger("BRIDGES", name)] for name in entry[:2])
+                self.fail(key, f"{entry!r} is not (left device, right device, level)")
+            left, right = (self.column_of[self.finger(key, name)] for name in entry[:2])
             if right != left + 1 or self.chain_of[left] != self.chain_of[right]:
-                self.fail("BRIDGES", f"{entry[0]} and {entry[1]} are not in neighbouring columns of one chain")
+                self.fail(key, f"{entry[0]} and {entry[1]} are not in neighbouring columns of one chain")
             nets = {self.gate(name) for name in self.placed[left] + self.placed[right]}
             if len(nets) != 1:
-                self.fail("BRIDGES", f"{entry[0]} and {entry[1]} do not share one gate net ({', '.join(sorted(nets))})")
-            level = self.level("BRIDGES", entry[2], f"the bridge of {entry[0]} and {entry[1]}")
+                self.fail(key, f"{entry[0]} and {entry[1]} do not share one gate net ({', '.join(sorted(nets))})")
+            level = self.level(key, entry[2], f"the {what} of {entry[0]} and {entry[1]}")
             bridges.append((left, right, level))
         return bridges
+
+    def drops(self, value):
+        if not isinstance(value, (list, tuple)):
+            self.fail("DROPS", "must be a list of (net, device, P level, N level)")
+        drops = []
+        for entry in value:
+            if not isinstance(entry, (list, tuple)) or len(entry) != 4:
+                self.fail("DROPS", f"{entry!r} is not (net, device, P level, N level)")
+            net = self.net("DROPS", entry[0])
+            finger = self.finger("DROPS", entry[1])
+            device = self.device_of(finger)
+            if net in SUPPLIES or net not in (device["s"], device["d"]):
+                self.fail("DROPS", f"{net} is not a signal on the source or drain of {finger}")
+            p_level = self.level("DROPS", entry[2], f"the P contact of {net} beside {finger}")
+            n_level = self.level("DROPS", entry[3], f"the N contact of {net} beside {finger}")
+            if p_level < n_level:
+                self.fail("DROPS", f"the P contact of {net} beside {finger} would cross its N contact "
+                                   f"(levels {p_level} and {n_level}); the P level must not be below the N level")
+            drops.append(Drop(net, self.column_of[finger], p_level, n_level))
+        return drops
 
     # wiring
 
     def wires(self, value):
         if not isinstance(value, (list, tuple)):
-            self.fail("WIRES", "must be a list of (net, level) or (net, level, layer)")
+            self.fail("WIRES", "must be a list of (net, level), (net, level, layer) or "
+                               "(net, level, layer, first device, last device)")
         wires = []
         for entry in value:
-            if not isinstance(entry, (list, tuple)) or len(entry) not in (2, 3):
-                self.fail("WIRES", f"{entry!r} is not (net, level) or (net, level, layer)")
+            if not isinstance(entry, (list, tuple)) or len(entry) not in (2, 3, 5):
+                self.fail("WIRES", f"{entry!r} is not (net, level), (net, level, layer) or "
+                                   "(net, level, layer, first device, last device)")
             net = self.net("WIRES", entry[0])
-            layer = entry[2] if len(entry) == 3 else "Metal2"
+            layer = entry[2] if len(entry) >= 3 else "Metal2"
             if layer not in LAYERS:
                 self.fail("WIRES", f"wire {net} is on layer {layer!r}, not one of {', '.join(LAYERS)}")
-            wires.append(Wire(net, self.level("WIRES", entry[1], f"wire {net}"), layer))
+            span = None
+            if len(entry) == 5:
+                span = tuple(self.column_of[self.finger("WIRES", name)] for name in entry[3:])
+                if span[0] >= span[1]:
+                    self.fail("WIRES", f"wire {net} runs from {entry[3]} to {entry[4]}; "
+                                       "name the left device first")
+            wires.append(Wire(net, self.level("WIRES", entry[1], f"wire {net}"), layer, span))
         return wires
 
     def row_wires(self, value):
@@ -237,13 +280,23 @@ class Reader:
         for port, reference in value.items():
             if port not in self.schematic["ports"] or port in SUPPLIES:
                 self.fail("PINS", f"{port!r} is not a signal port of the schematic")
+            up = False
+            if isinstance(reference, (list, tuple)):
+                if len(reference) != 2 or reference[1] != "up":
+                    self.fail("PINS", f"pin {port} is {reference!r}, not a device or (device, \"up\")")
+                reference, up = reference[0], True
             finger = self.finger("PINS", reference)
             device = self.device_of(finger)
             column = self.column_of[finger]
             row = "p" if self.is_pmos(finger) else "n"
             if device["g"] == port:
-                pins[port] = Pin("pad" if self.split(column) else "column", column, row)
+                if up and (self.split(column) or column not in self.pad_levels):
+                    self.fail("PINS", f"pin {port} rises from the gate contact of {finger}, which has none "
+                                      "of its own in PADS")
+                pins[port] = Pin("pad" if self.split(column) else "column", column, row, up)
             elif port in (device["s"], device["d"]):
+                if up:
+                    self.fail("PINS", f"pin {port} at {finger} is on its source or drain; only a gate pin rises")
                 pins[port] = Pin("boundary", column, row)
             else:
                 self.fail("PINS", f"pin {port} is at {finger}, whose gate, source and drain are "
@@ -286,6 +339,8 @@ def load(cell, schematic, cells_dir="cells"):
         chain_ends=ends,
         pads=reader.pads(values["PADS"]),
         bridges=reader.bridges(values.get("BRIDGES", [])),
+        joins=reader.bridges(values.get("JOINS", []), "JOINS", "poly join"),
+        drops=reader.drops(values.get("DROPS", [])),
         wires=reader.wires(values.get("WIRES", [])),
         row_wires=reader.row_wires(values.get("ROW_WIRES", [])),
         pins=reader.pins(values["PINS"]),

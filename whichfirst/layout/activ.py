@@ -28,7 +28,14 @@ def draw_finger(assembly, name, x, y):
     reach = assembly.rule.Cnt_a // 2 + assembly.rule.Cnt_c
     x0 = left.x if left.kind == "open" else left.x - reach
     x1 = right.x if right.kind == "open" else right.x + reach
-    assembly.canvas.box("Activ", x0, y, x1, y + part.w)
+    if part.channel == part.w:
+        assembly.canvas.box("Activ", x0, y, x1, y + part.w)
+    else:
+        # a narrow channel with the full height only around each contact, as the kit's generator draws it
+        assembly.canvas.box("Activ", x0, y + part.channel_y, x1, y + part.channel_y + part.channel)
+        for node in (left, right):
+            if node.kind != "open":
+                assembly.canvas.box("Activ", node.x - reach, y, node.x + reach, y + part.w)
     for side, node in (("left", left), ("right", right)):
         if node.kind == "open" or node.keeper != name:
             continue

@@ -59,13 +59,35 @@ def draw(assembly):
         assembly.canvas.box("GatPoly", x - half, bottom, x + half, top, net)
         if entry is not None:
             contact(assembly, x, assembly.level_y[entry], net)
-        elif not bridged(assembly, column):
+        elif not any(bridged(assembly, other) or pad_of(assembly, other) is not None
+                     for other in poly_group(assembly, column)):
             raise LayoutError(f"{assembly.recipe.path}: PADS: the gate {net} of {p_name} and {n_name} "
                               "has no contact")
     for left, right, level in assembly.recipe.bridges:
-        net = gate_net(assembly, assembly.recipe.columns[left][0])
-        x0 = device_x(assembly, left) - length(assembly, left) // 2
-        x1 = device_x(assembly, right) + length(assembly, right) // 2
         y = assembly.level_y[level]
-        assembly.canvas.centred("GatPoly", (x0 + x1) // 2, y, x1 - x0, assembly.rule.pad_width(), net)
+        strip(assembly, left, right, y, assembly.rule.pad_width())
+        net = gate_net(assembly, assembly.recipe.columns[left][0])
         contact(assembly, (device_x(assembly, left) + device_x(assembly, right)) // 2, y, net)
+    for left, right, level in assembly.recipe.joins:
+        strip(assembly, left, right, assembly.level_y[level], assembly.rule.Gat_a)
+
+
+def strip(assembly, left, right, y, height):
+    """Horizontal poly between the gates of two neighbouring columns."""
+    net = gate_net(assembly, assembly.recipe.columns[left][0])
+    x0 = device_x(assembly, left) - length(assembly, left) // 2
+    x1 = device_x(assembly, right) + length(assembly, right) // 2
+    assembly.canvas.centred("GatPoly", (x0 + x1) // 2, y, x1 - x0, height, net)
+
+
+def poly_group(assembly, column):
+    """Columns whose gates one poly shape joins through bridges and joins."""
+    links = assembly.recipe.bridges + assembly.recipe.joins
+    group, grown = {column}, True
+    while grown:
+        grown = False
+        for left, right, _ in links:
+            if (left in group) != (right in group):
+                group |= {left, right}
+                grown = True
+    return group

@@ -11,12 +11,17 @@ FAR = 1 << 40
 
 @dataclass
 class Finger:
-    """One gate of a kit device, moved so that its gate centre is at x = 0 and its Activ starts at y = 0."""
+    """One gate of a kit device, moved so that its gate centre is at x = 0 and its Activ starts at y = 0.
+
+    w is the height of the diffusion at the contacts; a device narrower than its contacts need has a
+    narrower channel, channel high and starting channel_y above the diffusion's lowest edge."""
     name: str
     w: int
     l: int
     contacts: dict
     metal: dict
+    channel: int = 0
+    channel_y: int = 0
 
 
 def read_regions(cell, path, layers, layout_dbu):
@@ -66,5 +71,6 @@ def fingers(cell, name, path, nf, layers, layout_dbu):
         contacts = {side: [box.transformed(move) for box in boxes] for side, boxes in contacts.items()}
         metal = {side: [box.transformed(move) for box in boxes] for side, boxes in metal.items()}
         finger = name if nf == 1 else f"{name}.{k}"
-        found.append(Finger(finger, activ.height(), gate.width(), contacts, metal))
+        found.append(Finger(finger, activ.height(), gate.width(), contacts, metal,
+                            gate.height(), gate.bottom - activ.bottom))
     return found

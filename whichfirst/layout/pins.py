@@ -1,12 +1,15 @@
 # Pin shapes and labels
 
 from whichfirst.layout.placement import device_x, node_pair, pad_of
+from whichfirst.layout.rules import LayoutError
 from whichfirst.layout.wiring import stub
 
 
 def extent(assembly, pin, where):
     """x and the lowest and highest y of a pin bar."""
     rule = assembly.rule
+    if where.kind == "column" and where.up:
+        return (device_x(assembly, where.column),) + rising(assembly, pin, where)
     if where.kind == "column":
         return (device_x(assembly, where.column), assembly.level_y[0] - rule.pad_height() // 2,
                 assembly.level_y[-1] + rule.pad_height() // 2)
@@ -26,3 +29,21 @@ def draw(assembly):
         canvas.box("Metal1", x - width // 2, y0, x + width - width // 2, y1, pin)
         canvas.box("Metal1_pin", x - width // 2, y0, x + width - width // 2, y1)
         canvas.text("Metal1_text", pin, x, (y0 + y1) // 2)
+
+
+def rising(assembly, pin, where):
+    """From the gate contact up over two first-metal tracks, short of the VDD rail."""
+    rule, tech = assembly.rule, assembly.tech
+    tracks = tech["tracks"]["make_tracks"]["metal1"]
+    offset, pitch = rule.to_dbu(tracks["y_offset"]), rule.to_dbu(tracks["y_pitch"])
+    y = assembly.level_y[pad_of(assembly, where.column)]
+    bottom = y - rule.pad_height() // 2
+    half = rule.landing() // 2
+    first = offset + -(-(bottom + half - offset) // pitch) * pitch
+    top = max(y + rule.pad_height() // 2, first + pitch + half)
+    ceiling = rule.to_dbu(tech["rails"]["VDD"]["y0"]) - rule.M1_b
+    if top > ceiling:
+        raise LayoutError(f"{assembly.recipe.path}: PINS: pin {pin} needs first metal up to "
+                          f"{top * rule.dbu:.3f} um to hold two tracks, past the VDD rail's spacing at "
+                          f"{ceiling * rule.dbu:.3f} um")
+    return bottom, rule.snap_up(top)

@@ -65,6 +65,11 @@ def column_pin(assembly, column):
                  if where.kind == "column" and where.column == column), None)
 
 
+def rising_pin(assembly, column):
+    return any(where.kind == "column" and where.column == column and where.up
+               for where in assembly.recipe.pins.values())
+
+
 # rows
 
 def rows_y(assembly):
@@ -97,6 +102,25 @@ def slots(assembly):
             left = boundary
     assembly.pin_slots = {pin: pin_boundary(assembly, pin, where) for pin, where in assembly.recipe.pins.items()
                           if where.kind == "boundary"}
+    assembly.drop_slots = {id(drop_boundary(assembly, drop)): drop for drop in assembly.recipe.drops}
+
+
+def drop_boundary(assembly, drop):
+    """The boundary beside a drop's device where both rows carry its net."""
+    for slot in assembly.boundaries_of[drop.column]:
+        p, n = node_pair(assembly, slot)
+        if p.net == n.net == drop.net:
+            if p.kind == "open":
+                raise LayoutError(f"{assembly.recipe.path}: DROPS: {drop.net} beside "
+                                  f"{assembly.recipe.columns[drop.column][0]} has no contacts")
+            drop.slot = slot
+            return slot
+    raise LayoutError(f"{assembly.recipe.path}: DROPS: no boundary beside "
+                      f"{assembly.recipe.columns[drop.column][0]} carries {drop.net} in both rows")
+
+
+def drop_at(assembly, slot):
+    return assembly.drop_slots.get(id(slot))
 
 
 def pin_boundary(assembly, pin, where):
@@ -152,13 +176,17 @@ def spacing(assembly, left, right):
         needed = max(needed, rule.Cnt_a // 2 + rule.Cnt_f + length(assembly, column.index) // 2)
         widths = {assembly.parts[name].w for name in node.devices}
         here = assembly.recipe.columns[column.index][0 if node.row == "p" else 1]
-        if len(widths) > 1 and assembly.parts[here].w < max(widths):
+        narrow = assembly.parts[here].channel < assembly.parts[here].w
+        if narrow or (len(widths) > 1 and assembly.parts[here].w < max(widths)):
             # the wider diffusion must clear the narrower device's gate poly
             needed = max(needed, rule.Cnt_a // 2 + rule.Cnt_c + rule.Gat_d + length(assembly, column.index) // 2)
     metal = middle_metal(assembly, boundary)
     pad = column_metal(assembly, column.index)
     if metal and pad and not (bridge_at(assembly, boundary) and bridged(assembly, column.index)):
         needed = max(needed, metal + rule.M1_b + pad)
+    if rising_pin(assembly, column.index) and node_pair(assembly, boundary)[0].kind != "open":
+        # the pin bar stands between the P contacts of its neighbours
+        needed = max(needed, stub_half(assembly) + rule.M1_b + pad)
     return needed
 
 
@@ -212,15 +240,30 @@ def end_shift(assembly, slot):
 
 
 def place(assembly):
-    rule, sequence = assembly.rule, assembly.sequence
+    """Place every slot, then widen gaps until all second metal keeps clear of the pins."""
     shift_ends(assembly)
+    extra = {}
+    for _ in range(len(assembly.sequence)):
+        position(assembly, extra)
+        fixes = {}
+        for index, amount in pin_clearance(assembly):
+            fixes[index] = max(fixes.get(index, 0), assembly.rule.snap_up(amount))
+        if not fixes:
+            return
+        for index, amount in fixes.items():
+            extra[index] = extra.get(index, 0) + amount
+    raise LayoutError(f"{assembly.cell}: second metal still crowds a pin after widening every gap")
+
+
+def position(assembly, extra):
+    rule, sequence = assembly.rule, assembly.sequence
     sequence[0].x = rule.snap_up(margin(assembly) + end_shift(assembly, sequence[0]))
     for k in range(1, len(sequence)):
         slot = sequence[k]
         x = sequence[k - 1].x + spacing(assembly, sequence[k - 1], slot)
         if k >= 2 and sequence[k - 2].kind == slot.kind == "column":
             x = max(x, sequence[k - 2].x + spacing(assembly, sequence[k - 2], slot))
-        slot.x = rule.snap_up(x)
+        slot.x = rule.snap_up(x + extra.get(k, 0))
     for k, slot in enumerate(sequence):
         if slot.kind == "boundary" and all(node.kind == "open" for node in node_pair(assembly, slot)):
             slot.x = rule.snap_up((sequence[k - 1].x + sequence[k + 1].x) // 2)
@@ -230,3 +273,35 @@ def place(assembly):
         if slot.kind == "boundary":
             for node in node_pair(assembly, slot):
                 node.x = slot.x + node.shift
+
+
+# second metal clear of the pins
+
+
+def pin_ranges(assembly):
+    """Index of the pin's slot and the x-range of its first metal, for every signal pin."""
+    half = assembly.rule.metal_pad_width() // 2
+    ranges = {}
+    for pin, where in assembly.recipe.pins.items():
+        slot = assembly.pin_slots[pin] if where.kind == "boundary" else assembly.column_slots[where.column]
+        ranges[pin] = (assembly.sequence.index(slot), slot.x - half, slot.x + half)
+    return ranges
+
+
+def pin_clearance(assembly):
+    """Gaps to widen so that every second-metal wire keeps one Metal2 width and spacing from every pin."""
+    from whichfirst.layout.wiring import metal2_extents
+
+    rule = assembly.rule
+    clearance = rule.Mn_a + rule.Mn_b
+    fixes = []
+    for what, left, right in metal2_extents(assembly):
+        for pin, (index, low, high) in pin_ranges(assembly).items():
+            if right <= low and low - right < clearance:
+                fixes.append((index, clearance - (low - right)))
+            elif left >= high and left - high < clearance:
+                fixes.append((index + 1, clearance - (left - high)))
+            elif right > low and left < high:
+                raise LayoutError(f"{assembly.recipe.path}: {what} crosses the x-range of pin {pin}; "
+                                  "second metal must keep clear of every pin so the router can leave it")
+    return fixes

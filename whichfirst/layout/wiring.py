@@ -5,7 +5,7 @@ import klayout.db as db
 from whichfirst.layout.activ import contact_centre
 from whichfirst.layout.diffusion import NATURAL_RAIL, crosses, joined
 from whichfirst.layout.gates import gate_net, gate_pads
-from whichfirst.layout.placement import device_x, device_y, node_pair
+from whichfirst.layout.placement import device_x, device_y, drop_at, node_pair
 from whichfirst.layout.rules import LayoutError
 
 
@@ -98,11 +98,29 @@ def draw_contacts(assembly):
                     edge = rule.to_dbu(rails["VDD"]["y0"] if node.row == "n" else rails["VSS"]["y1"])
                     end = box.bottom if node.row == "n" else box.top
                     canvas.centred("Metal1", node.x, (edge + end) // 2, rule.M1_a, abs(edge - end), node.net)
-            if joined(p, n):
+            if joined(p, n) and drop_at(assembly, slot_of(assembly, p)):
+                draw_drop(assembly, p, n, drop_at(assembly, slot_of(assembly, p)))
+            elif joined(p, n):
                 top, bottom = stub(assembly, p), stub(assembly, n)
                 width = rule.metal_pad_width() if boundary_pin(assembly, p) else rule.M1_a
                 canvas.box("Metal1", p.x - width // 2, bottom.top - rule.M1_a, p.x + width - width // 2,
                            top.bottom + rule.M1_a, p.net)
+
+
+def slot_of(assembly, node):
+    return next(slot for slot in assembly.sequence if slot.kind == "boundary" and node in node_pair(assembly, slot))
+
+
+def draw_drop(assembly, p, n, drop):
+    """Lead the P contact down and the N contact up to their own levels, each ending on a landing."""
+    rule, canvas = assembly.rule, assembly.canvas
+    for node, level in ((p, drop.p_level), (n, drop.n_level)):
+        box = stub(assembly, node)
+        y = assembly.level_y[level]
+        end = box.bottom if node.row == "p" else box.top
+        canvas.box("Metal1", node.x - rule.M1_a // 2, min(y, end), node.x + rule.M1_a - rule.M1_a // 2,
+                   max(y, end), node.net)
+        canvas.centred("Metal1", node.x, y, rule.landing(), rule.landing(), node.net)
 
 
 def boundary_pin(assembly, node):
@@ -123,19 +141,46 @@ def anchors(assembly, net, level):
     for slot in assembly.sequence:
         if slot.kind == "boundary":
             p, n = node_pair(assembly, slot)
-            if joined(p, n) and p.net == net:
+            drop = drop_at(assembly, slot)
+            if drop is not None:
+                if drop.net == net and level in (drop.p_level, drop.n_level):
+                    found.append(p.x)
+            elif joined(p, n) and p.net == net:
                 found.append(p.x)
     for pin, where in assembly.recipe.pins.items():
-        if pin == net and where.kind == "column":
+        if pin == net and where.kind == "column" and not where.up:
             found.append(device_x(assembly, where.column))
     return sorted(set(found))
+
+
+def within(assembly, xs, span):
+    if span is None:
+        return xs
+    first, last = (device_x(assembly, column) for column in span)
+    return [x for x in xs if first <= x <= last]
+
+
+def metal2_extents(assembly):
+    """Name and x-range of every second-metal wire that the recipe asks for."""
+    rule = assembly.rule
+    end = rule.V1_a // 2 + rule.V1_c1
+    found = []
+    for wire in assembly.recipe.wires:
+        xs = within(assembly, anchors(assembly, wire.net, wire.level), wire.span)
+        if wire.layer == "Metal2" and xs:
+            found.append((f"WIRES: wire {wire.net} on level {wire.level}", xs[0] - end, xs[-1] + end))
+    for net, row in assembly.recipe.row_wires:
+        xs = [node.x for rows in assembly.chain_nodes for node in rows[row] if node.net == net and node.kind != "open"]
+        if xs:
+            found.append((f"ROW_WIRES: wire {net} in the {row} row", min(xs) - end, max(xs) + end))
+    return found
 
 
 def draw_middle(assembly):
     """Wires between the rows, on Metal1 or Metal2."""
     rule = assembly.rule
     for wire in assembly.recipe.wires:
-        xs = anchors(assembly, wire.net, wire.level)
+        xs = within(assembly, anchors(assembly, wire.net, wire.level), wire.span)
         y = assembly.level_y[wire.level]
         if len(xs) < 2:
             raise LayoutError(f"{assembly.recipe.path}: WIRES: wire {wire.net} on level {wire.level} meets "
