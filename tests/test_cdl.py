@@ -80,7 +80,7 @@ def test_reads_ports_directions_and_devices(tmp_path):
 
 def test_reads_the_library_cell(root):
     schematic = cdl.read(root / "cells" / "whf_celem2_1" / "whf_celem2_1.cdl", "whf_celem2_1", TEMPLATE)
-    assert len(schematic["devices"]) == 14
+    assert len(schematic["devices"]) == 20
     assert {device["type"] for device in schematic["devices"].values()} == {"sg13_lv_nmos", "sg13_lv_pmos"}
 
 
@@ -156,7 +156,7 @@ def test_main_writes_the_view(tmp_path, root, capsys):
     assert cdl.main(["whf_celem2_1", "--cells", str(root / "cells"), "--out", str(out),
                      "--template", str(TEMPLATE)]) == 0
     assert f"wrote {out}" in capsys.readouterr().out
-    assert len(cdl.read(out, "whf_celem2_1", TEMPLATE)["devices"]) == 14
+    assert len(cdl.read(out, "whf_celem2_1", TEMPLATE)["devices"]) == 20
 
 
 @pytest.mark.parametrize("case, name, problem", REFUSED[:3], ids=[case for case, _, _ in REFUSED[:3]])

@@ -22,9 +22,12 @@ def tech(root):
 
 
 def edit_sizing(cell_copy, old, new):
+    """Edit the first match after making the first device, MPA, one finger of 0.8 um."""
     path = cell_copy / CELL / "sizing.py"
     text = path.read_text()
-    assert old in text, f"the sizing table no longer holds {old!r}"
+    first = '{"name": "MPA", "type": "sg13_lv_pmos", "w": 1.6, "l": 0.13, "nf": 2}'
+    assert first in text, f"the sizing table no longer starts its devices with {first}"
+    text = text.replace(first, '{"name": "MPA", "type": "sg13_lv_pmos", "w": 0.8, "l": 0.13, "nf": 1}')
     path.write_text(text.replace(old, new, 1))
 
 

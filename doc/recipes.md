@@ -15,7 +15,7 @@ cells/CELL/sizing.py defines `DEVICES`, one dict a device.
 | nf | Number of fingers; each finger is w/nf wide |
 | m | Optional, 1; the placer draws no multiplied devices, so list them apart |
 
-Each device is checked against the kit before Magic runs. The width of one finger and the length must lie within the limits that the template copies from the kit's PCell table, Magic's generator and the models (0.15 um to 10 um a finger, L from 0.13 um to 10 um, at most 100 fingers), both on the 5 nm grid. A warning from Magic's generator also stops the build, because Magic would otherwise draw the kit minimum instead of the size asked for.
+Each device is checked against the kit before Magic runs. A finger narrower than its contacts need (under 0.3 um) keeps its width under the gate, and the placer widens the diffusion only around its contacts, as the kit's generator draws it. The width of one finger and the length must lie within the limits that the template copies from the kit's PCell table, Magic's generator and the models (0.15 um to 10 um a finger, L from 0.13 um to 10 um, at most 100 fingers), both on the 5 nm grid. A warning from Magic's generator also stops the build, because Magic would otherwise draw the kit minimum instead of the size asked for.
 
 ## Schematic
 
@@ -29,13 +29,15 @@ cells/CELL/layout.py places the devices in columns. Each column holds one PMOS a
 |---|---|---|
 | COLUMNS | `[("MPA", "MNA"), BREAK, ...]` | P and N device of each column from left to right; BREAK (from whichfirst.recipe) ends a chain of shared diffusion |
 | PADS | `{"MPA": 1}` | Level of the gate contact of a column, named by either device. A split column, whose P and N gates are different nets, names both devices with a level each, the P level above the N level |
-| BRIDGES | `[("MPY", "MPKI", 1)]` | One gate contact on a poly bridge between two neighbouring columns of one gate net |
-| WIRES | `[("CN", 1)]` or `[("CN", 1, "Metal1")]` | A wire of a net along a level, Metal2 unless named, joining every gate contact, bridge, joined contact and pin bar of that net on that level |
+| BRIDGES | `[("MPY", "MPKI", 0)]` | One gate contact on a poly bridge between two neighbouring columns of one gate net; a pair may have bridges on several levels |
+| JOINS | `[("MPKWB", "MPKWA", 1)]` | A poly strip without a contact between the gates of two neighbouring columns of one net, which the wires on that level pass over |
+| DROPS | `[("CN", "MPKWB", 2, 0)]` | The contacts of a net beside a device, in both rows, are led to a level each (P level, then N level) instead of being strapped together, so that other wires pass between them |
+| WIRES | `[("CN", 1)]`, `[("CN", 1, "Metal1")]` or `[("CN", 0, "Metal1", "MPKWB", "MPF")]` | A wire of a net along a level, Metal2 unless named, joining every gate contact, bridge, joined contact, drop and pin bar of that net on that level; the last form joins only those from the column of the first device to that of the second |
 | ROW_WIRES | `[("PM", "p")]` | A Metal2 wire inside the P or N row that joins the contacts of a net there; wires of one row that overlap take separate tracks |
-| PINS | `{"A": "MPA", "Y": "MPY"}` | Pin of each signal port, named by a device. A pin on the device's gate is a Metal1 bar across the levels (a split gate gives the pin on that row's gate contact only); a pin on its source or drain is the strap that joins the P and N contacts of that net beside it |
+| PINS | `{"A": ("MPKA", "up"), "Y": "MPY"}` | Pin of each signal port, named by a device. A pin on the device's gate is a Metal1 bar across the levels, or with "up" a bar that rises from the gate contact into the P row over two Metal1 tracks and leaves the lower levels free (a split gate gives the pin on that row's gate contact only); a pin on its source or drain is the strap that joins the P and N contacts of that net beside it |
 | LEFT | `{"MPY": "VDD"}` | Net on the left of the first device of a row, where the build cannot tell it from the devices' shared nets |
 
-A pin must name a device that carries the port's net, so two swapped pins stop the build with a message that names the device. The assembly checks every shape of GatPoly, Metal1 and Metal2 for a short between nets when the cell is drawn, and the message names both nets and the place.
+A pin must name a device that carries the port's net, so two swapped pins stop the build with a message that names the device. Second metal must keep one Metal2 width and spacing (0.41 um) from the x-range of every pin, so that the router can leave each pin on a vertical Metal2 wire. The placer widens the gap beside a pin until every Metal2 wire keeps that distance, and a Metal2 wire that crosses a pin's x-range stops the build. The assembly checks every shape of GatPoly, Metal1 and Metal2 for a short between nets when the cell is drawn, and the message names both nets and the place.
 
 An error in a recipe or a sizing table is one line that names the file, the key and the problem, for example:
 
@@ -43,4 +45,4 @@ An error in a recipe or a sizing table is one line that names the file, the key 
 cells/whf_celem2_1/layout.py: PINS: pin A is at MPB, whose gate, source and drain are B, CN and PM
 ```
 
-The recipe of whf_celem2_1 and the test cells in tests/cases/cells (a split gate and a device of two fingers) are working examples.
+The recipe of whf_celem2_1 and the test cells in tests/cases/cells (a split gate and a device of two fingers) are working examples. doc/cells/whf_celem2_1.md describes how its columns and wires were chosen.
