@@ -216,6 +216,28 @@ the review.
      - The locked specification, whose Monte Carlo rows all use statistic
        "3sigma" with 200 samples. The runs that it judges are not built yet.
        Held open by the same ``whichfirst:spec`` rows as finding 13.
+   * - 19
+     - A Metal2 clearance in the cell's own coordinates did not guarantee pin
+       access
+     - In a probe block of 16 whf_celem2_1 among 48 kit cells, horizontal
+       Metal2 bars across pins A and B left one Via1 spot for each pin.
+       Detailed routing began with 48 violations against 17 with
+       sg13g2_xor2_1 in its place. The LEF writer, run on that layout, found
+       no free vertical exit for A or B in any of the seven track phases.
+     - medium
+     - The generator widens the gap beside a pin until every Metal2 wire
+       keeps one Metal2 width and spacing (0.41 um) from the pin's x-range,
+       and stops the build when a Metal2 wire crosses a pin. The LEF writer
+       counts the free vertical exits of every signal pin in each of the
+       seven phases and refuses a pin with none. whf_celem2_1 was redrawn
+       with its pins clear: at least one exit in every phase for A, B and Y
+       (``make lef``).
+     - tests/test_lef.py (a Metal2 shape at the clearance that still leaves
+       every phase an exit passes, 5 nm closer fails; blocked phase first
+       and last), tests/test_layout.py (Metal2 across a pin and a row wire
+       across a pin stop the build; the least Metal2 gap of the built cell
+       is 0.41 um). The routed block is not built yet and is held open by
+       ``whichfirst:routed:run``.
    * - L1
      - Latent states of the pre-latch
      - A schematic-level stand-in of the latch was simulated at both corners.
@@ -284,6 +306,52 @@ that checked each.
        signoff/whichfirst.toml on the extracted cell at both corners. The
        latch's study is not built yet and is held open by
        ``plan:review:output_stage_strikes``.
+
+
+Review of the C-element after it was drawn
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 30 8 22 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - C1
+     - The always-on keeper fought every switching edge
+     - On the extraction of whf_celem2_1 at the typical corner (18.6 ps input
+       slew, 1 fF, B last) Y fell 315.7 ps and rose 119.3 ps after the last
+       input, against 32.1 ps and 24.4 ps for sg13g2_nand2_1 in the same bench
+       (bench celem2_delay). CN crawled because the stacks had to overpower
+       the weak keeper until the keeper inverter flipped.
+     - high
+     - The keeper is conditional: each pull-up branch conducts only while its
+       input is low and each pull-down branch only while its input is high,
+       so no branch fights a stack that switches CN. The stacks have two fingers, and the devices on CN
+       were sized down (doc/cells/whf_celem2_1.md, section "Sizes"). The same
+       bench gives 81.5 ps and 95.5 ps at the typical corner, and 131.4 ps
+       and 150.0 ps at the slow corner.
+     - Rows celem2_y_rise and celem2_y_fall of signoff/whichfirst.toml (at
+       most 100 ps, typical corner) and the stretch rows at the slow corner,
+       on the extraction. tests/test_celem2_delay.py compares one delay with a
+       second simulation written in the test.
+   * - C2
+     - A device under 0.3 um was drawn 0.3 um wide
+     - With the keeper's NMOS at 0.2 um, the layout gave W = 0.3 um for all
+       four, because the placer drew each finger's diffusion as one rectangle
+       as tall as its contacts. ``signoff extract`` reported the mismatch.
+     - not graded
+     - The device import keeps the channel width under the gate apart from
+       the diffusion height at the contacts, and the placer draws the narrow
+       channel with full diffusion only around each contact, keeping the
+       kit's gate-to-diffusion spacing at the step.
+     - tests/test_layout.py (MNKA's channel is 0.2 um in the built cell); the
+       sign-off command's lvs and drc items and the kit LVS of whf_celem2_1
+       in CI.
 
 
 Review of the layout generator
