@@ -465,6 +465,20 @@ def test_exits_hand_count(exits):
                       [900, 1320]]
 
 
+def test_exits_stop_at_the_cell_sides(exits):
+    # A pin at the left side, x 0.05..0.35: centres 0.195 to 0.205 um. Tracks within a pitch reach
+    # -0.225..0.625 um; those left of x = 0 lie over the neighbouring cell and are not counted.
+    tracks, _ = lef.metal2_exits(boxes((50, 1000, 350, 2000)), db.Region(), db.Region(), exits, CELL_BOX)
+    print(tracks)
+    assert tracks == [[0, 420], [360], [300], [240], [180, 600], [120, 540], [60, 480]]
+
+    # The same pin at the right side of a cell 3.36 um wide, x 3.01..3.31
+    tracks, _ = lef.metal2_exits(boxes((3010, 1000, 3310, 2000)), db.Region(), db.Region(), exits, CELL_BOX)
+    print(tracks)
+    assert all(0 <= track <= 3360 for phase in tracks for track in phase)
+    assert min(len(phase) for phase in tracks) >= 1
+
+
 def test_exits_without_metal2(tmp_path, kit):
     lines = []
     build(tmp_path, kit, exit_shapes(), report=lines.append)

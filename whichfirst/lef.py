@@ -381,7 +381,8 @@ def metal2_exits(region, metal2, via1, rule, bounds):
         for index, phase in enumerate(phases):
             start = phase - (phase - low) // rule.pitch * rule.pitch
             for track in range(start, high + 1, rule.pitch):
-                if track in found[index]:
+                # a track over the neighbouring cell counts for that cell, whose Metal2 is unknown here
+                if track in found[index] or not bounds.left <= track <= bounds.right:
                     continue
                 x_via = min((min(max(track, left), right) for left, right in spans),
                             key=lambda x: (abs(x - track), x))
