@@ -149,6 +149,14 @@ def test_wrong_port_order_raises(runner, tmp_path):
         runner.prepare_netlist(write(tmp_path / "swapped.cdl", text))
 
 
+def test_hand_levels_name_every_schematic_net(runner):
+    devices = runner.cdl_devices((REPO / CDL_PATH).read_text())
+    nets = {node for device in devices.values() for node in device["nodes"]}
+    print(f"{len(nets)} nets: {' '.join(sorted(nets))}")
+    assert set(runner.HAND_LEVELS) == nets
+    assert {"KPA", "KPB", "KNA", "KNB"} <= nets
+
+
 def test_missing_netlist_raises(runner, tmp_path):
     with pytest.raises(FileNotFoundError, match="netlist missing"):
         runner.prepare_netlist(tmp_path / "absent.spice")
@@ -169,9 +177,9 @@ def test_help_runs_nothing(tmp_path):
     (tools / "ngspice").chmod(0o755)
     environ = dict(os.environ, PATH=f"{tools}{os.pathsep}{os.environ['PATH']}")
 
-    # Ask for help with and without the fault entry's options
-    for options in ([], ["--netlist", str(REPO / CDL_PATH), "--corner", "tt",
-                         "--out", str(tmp_path / "fault_run")]):
+    # Ask for help with and without the fault entry's options, and on the schematic
+    for options in ([], ["--schematic"], ["--netlist", str(REPO / CDL_PATH), "--corner", "tt",
+                                          "--out", str(tmp_path / "fault_run")]):
         completed = subprocess.run([sys.executable, str(script), *options, "--help"],
                                    env=environ, capture_output=True, text=True, timeout=60)
         print(completed.stdout)

@@ -3,6 +3,7 @@
 import importlib.util
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -187,6 +188,178 @@ def test_missing_param_raises(runner):
         runner.set_params(".param qcn=0\n", {"qy": 0})
 
 
+# Critical charge search
+
+# Flipping charges on CN and CNB of the held states in STATES order
+HELD_THRESHOLDS = ((37.3e-15, 412.9e-15), (250e-15, 0.3e-15),
+                   (8.04e-15, 499.9e-15), (121.75e-15, 500e-15))
+
+
+def held_thresholds(runner):
+    held = [state for state in runner.STATES if not state.agreeing]
+    return {(state, node): charge
+            for state, charges in zip(held, HELD_THRESHOLDS, strict=True)
+            for node, charge in zip(("CN", "CNB"), charges)}
+
+
+UNGARBLED = object()
+
+
+def fake_run_case(runner, thresholds, calls, garble=UNGARBLED):
+    """A run_case that flips Y from a set charge on, without ngspice."""
+    def run_case(state, node, charge, environment, template, folder=None):
+        calls.append((state, node, charge))
+        flipped = charge >= thresholds[(state, node)]
+        return runner.Result(state=state, node=node, charge=charge, injected=charge,
+                             upset=flipped if garble is UNGARBLED else garble,
+                             width=math.inf if flipped else 0.0,
+                             final_cn=0.0, peak_current=0.0, seconds=0.0)
+    return run_case
+
+
+def test_bisection_steps_reach_the_resolution(runner):
+    steps = runner.bisection_steps(runner.CRITICAL_RESOLUTION)
+    assert steps == 10
+    assert runner.Q_LIMIT / 2 ** steps <= runner.CRITICAL_RESOLUTION
+    assert runner.Q_LIMIT / 2 ** (steps - 1) > runner.CRITICAL_RESOLUTION
+
+
+def test_search_finds_each_least_flipping_charge(runner, monkeypatch):
+    thresholds = held_thresholds(runner)
+    calls = []
+    monkeypatch.setattr(runner, "run_case", fake_run_case(runner, thresholds, calls))
+    steps = runner.bisection_steps(runner.CRITICAL_RESOLUTION)
+    for (state, node), threshold in thresholds.items():
+        calls.clear()
+        bracket, runs = runner.search_charge(state, node, runner.flips,
+                                             runner.CRITICAL_RESOLUTION, {}, "")
+        low, high = bracket
+        print(f"{state.label} {node}: threshold {threshold * 1e15:.2f} fC, "
+              f"bracket {low * 1e15:.3f} to {high * 1e15:.3f} fC")
+        assert low < threshold <= high
+        assert high - low <= runner.CRITICAL_RESOLUTION
+        assert len(runs) == len(calls) == steps + 1
+        assert {(s, n) for s, n, _ in calls} == {(state, node)}
+        assert runner.describe_charge(bracket) == f"{high * 1e15:.1f}"
+
+
+def test_search_reuses_the_case_at_the_limit(runner, monkeypatch):
+    state = runner.State(1, 0, 0)
+    calls = []
+    monkeypatch.setattr(runner, "run_case",
+                        fake_run_case(runner, {(state, "CN"): 60e-15}, calls))
+    known = runner.run_case(state, "CN", runner.Q_LIMIT, {}, "")
+    calls.clear()
+    bracket, runs = runner.search_charge(state, "CN", runner.flips,
+                                         runner.CRITICAL_RESOLUTION, {}, "", known=known)
+    assert bracket[0] < 60e-15 <= bracket[1]
+    assert len(runs) == runner.bisection_steps(runner.CRITICAL_RESOLUTION)
+    assert runner.Q_LIMIT not in [charge for _, _, charge in calls]
+
+
+def test_search_without_a_flip_reports_none(runner, monkeypatch):
+    state = runner.State(0, 1, 1)
+    calls = []
+    monkeypatch.setattr(runner, "run_case",
+                        fake_run_case(runner, {(state, "CN"): math.inf}, calls))
+    bracket, runs = runner.search_charge(state, "CN", runner.flips,
+                                         runner.CRITICAL_RESOLUTION, {}, "")
+    assert bracket is None
+    assert [charge for _, _, charge in calls] == [runner.Q_LIMIT]
+    assert runner.describe_charge(bracket) == "none up to 500 fC"
+
+
+@pytest.mark.parametrize("verdict", [None, "yes", 1, float("nan")])
+def test_garbled_verdict_raises(runner, monkeypatch, verdict):
+    with pytest.raises(ValueError, match="not a verdict"):
+        runner.bisect_charge(lambda charge: verdict, 10, "garbled")
+
+    # Garble the upset flag of the simulated case
+    state = runner.State(1, 0, 1)
+    monkeypatch.setattr(runner, "run_case",
+                        fake_run_case(runner, {(state, "CN"): 1e-15}, [], garble=verdict))
+    with pytest.raises(ValueError, match="not a verdict"):
+        runner.search_charge(state, "CN", runner.flips, runner.CRITICAL_RESOLUTION, {}, "")
+
+
+def plain_deck(state, charge, vdd=1.2):
+    """A held state struck on CN, written without the runner's template."""
+    start = vdd * (1 - state.cn)
+    amplitude = charge / (50e-12 - 5e-12)
+    sign = 1 if state.cn == 0 else -1
+    return "\n".join([
+        "whf_celem2_1 held state, plain strike on CN",
+        ".lib cornerMOSlv.lib mos_tt",
+        ".include cell.cir",
+        ".temp 25",
+        f"VDD vdd 0 {vdd}",
+        f"VA a 0 PWL(0 {start} 200p {start} 220p {vdd * state.a})",
+        f"VB b 0 PWL(0 {start} 200p {start} 220p {vdd * state.b})",
+        "X1 a b y vdd 0 whf_celem2_1",
+        "CL y 0 5f",
+        "* double exponential as one EXP source, rising and falling from 1 ns",
+        f"ISTRIKE 0 sense EXP(0 {sign * amplitude:.9e} 1n 5p 1n 50p)",
+        "VSENSE sense x1.cn 0",
+        ".tran 1p 7n 0 1p",
+        ".meas tran y_after FIND v(y) AT=6n",
+        ".meas tran q_in INTEG i(VSENSE) from=0 to=7n",
+        ".control",
+        "set num_threads=1",
+        "run",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run_plain(folder, state, charge):
+    name = f"plain_{charge * 1e15:.3f}fC"
+    (folder / f"{name}.sp").write_text(plain_deck(state, charge))
+    environ = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    completed = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environ,
+                               capture_output=True, text=True, timeout=300)
+    log = completed.stdout + completed.stderr
+    (folder / f"{name}.log").write_text(log)
+    assert completed.returncode == 0, log[-2000:]
+    values = {}
+    for key in ("y_after", "q_in"):
+        match = re.search(rf"^{key}\s*=\s*(\S+)", log, re.MULTILINE)
+        assert match, f"{name}: {key} missing"
+        values[key] = float(match.group(1))
+    print(f"{name}: Y {values['y_after']:.4f} V at 6 ns, injected "
+          f"{values['q_in'] * 1e15:+.3f} fC")
+    assert values["q_in"] == pytest.approx((1 if state.cn == 0 else -1) * charge, rel=0.005)
+    return values["y_after"]
+
+
+def test_critical_charge_agrees_with_plain_decks(runner, root, tmp_path):
+    state = runner.State(1, 0, 0)
+
+    # Search the critical charge with the runner
+    environment, _ = runner.prepare_run_folder(folder=tmp_path / "bench")
+    bracket, runs = runner.search_charge(state, "CN", runner.flips,
+                                         runner.CRITICAL_RESOLUTION, environment,
+                                         runner.TEMPLATE.read_text(),
+                                         folder=tmp_path / "bench")
+    assert bracket is not None
+    critical = bracket[1]
+    print(f"runner: {runner.describe_charge(bracket)} fC after {len(runs)} runs")
+
+    # Strike the cell in plain decks just below and at that charge
+    folder = tmp_path / "plain"
+    folder.mkdir()
+    spiceinit, _ = runner.kit_environment()
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    cdl = (root / "cells" / "whf_celem2_1" / "whf_celem2_1.cdl").read_text()
+    (folder / "cell.cir").write_text(re.sub(r"^M", "XM", cdl, flags=re.MULTILINE))
+    below = run_plain(folder, state, critical - runner.CRITICAL_RESOLUTION)
+    at = run_plain(folder, state, critical)
+
+    # Y is high in this state and must end low only at the critical charge
+    assert below > 0.9 * runner.VDD
+    assert at < 0.1 * runner.VDD
+
+
 # Signoff bench
 
 BENCH = RUNNER.parent / "signoff_bench.py"
@@ -229,7 +402,7 @@ def test_strike_subckt_of_the_schematic(bench, runner, root):
     text = bench.strike_subckt(runner.convert_cdl(cdl.read_text()), cdl)
     assert text.startswith(".subckt whf_celem2_1_strike A B Y VDD VSS ")
     assert "XMPY Y CN VDD VDD sg13_lv_pmos" in text
-    assert text.count("sg13_lv_") == 14
+    assert text.count("sg13_lv_") == 20
 
 
 def test_netlist_without_subckt_raises(bench):

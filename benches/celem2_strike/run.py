@@ -10,6 +10,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,7 +18,9 @@ ROOT = Path(__file__).resolve().parents[2]
 BENCH = Path(__file__).resolve().parent
 TEMPLATE = BENCH / "strike.sp"
 CDL = ROOT / "cells" / "whf_celem2_1" / "whf_celem2_1.cdl"
+ALWAYS_ON_CDL = BENCH / "always_on_keeper.cdl"
 RUN_FOLDER = ROOT / "build" / "celem2_strike"
+ALWAYS_ON_FOLDER = "always_on_keeper"
 REPORT = ROOT / "reports" / "upset" / "celem2_node_strike.md"
 KIT = "ihp-sg13g2"
 
@@ -29,8 +32,9 @@ T_SETTLE_CHECK = T_STRIKE - 10e-12
 TAU_RISE = 5e-12
 TAU_FALL = 50e-12
 Q_LIMIT = 500e-15
-Q_RESOLUTION = 1e-15
-BISECTION_CAP = 20
+GLITCH_RESOLUTION = 1e-15
+CRITICAL_RESOLUTION = 0.5e-15
+JOBS = 3
 CHARGE_TOLERANCE = 0.005
 LOAD = "5 fF"
 WAVE_NAME = "strike_wave.txt"
@@ -233,12 +237,14 @@ def kit_environment():
     return spiceinit, environment
 
 
-def prepare_run_folder():
+def prepare_run_folder(cdl=None, folder=None):
+    cdl = cdl or CDL
+    folder = folder or RUN_FOLDER
     spiceinit, environment = kit_environment()
-    RUN_FOLDER.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit, RUN_FOLDER / ".spiceinit")
-    data = CDL.read_bytes()
-    (RUN_FOLDER / "whf_celem2_1.cir").write_text(convert_cdl(data.decode()))
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    data = cdl.read_bytes()
+    (folder / "whf_celem2_1.cir").write_text(convert_cdl(data.decode(), cdl))
     return environment, hashlib.sha256(data).hexdigest()
 
 
@@ -250,7 +256,8 @@ def node_level(state, node):
     return state.cn if node == "CN" else 1 - state.cn
 
 
-def run_case(state, node, charge, environment, template):
+def run_case(state, node, charge, environment, template, folder=None):
+    folder = folder or RUN_FOLDER
     name = case_name(state, node, charge)
     start_a, start_b = state.start
     params = {
@@ -268,18 +275,18 @@ def run_case(state, node, charge, environment, template):
     deck = set_params(template, params)
     if deck.count(WAVE_NAME) != 1:
         raise ValueError(f"{TEMPLATE}: expected one wrdata to {WAVE_NAME}")
-    wave_path = RUN_FOLDER / f"{name}.txt"
+    wave_path = folder / f"{name}.txt"
     wave_path.unlink(missing_ok=True)
     deck = deck.replace(WAVE_NAME, wave_path.name)
-    deck_path = RUN_FOLDER / f"{name}.sp"
+    deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
 
     # Run ngspice
     started = time.perf_counter()
-    completed = subprocess.run(["ngspice", "-b", deck_path.name], cwd=RUN_FOLDER,
+    completed = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
                                env=environment, capture_output=True, text=True)
     seconds = time.perf_counter() - started
-    log_path = RUN_FOLDER / f"{name}.log"
+    log_path = folder / f"{name}.log"
     log_text = completed.stdout + completed.stderr
     log_path.write_text(log_text)
     if completed.returncode != 0 or re.search(r"^\s*error", log_text, re.MULTILINE | re.IGNORECASE):
@@ -315,24 +322,64 @@ def glitches(result):
     return result.upset or result.width > 0
 
 
-def bisect_charge(state, at_limit, environment, template):
-    """Least charge on CN that makes Y glitch, with the runs it took."""
-    if not glitches(at_limit):
-        return None, 0
-    low, high, runs = 0.0, Q_LIMIT, 0
-    while high - low > Q_RESOLUTION:
-        if runs == BISECTION_CAP:
-            raise RuntimeError(f"{state.label}: bisection passed {BISECTION_CAP} runs")
+def flips(result):
+    return result.upset
+
+
+def bisection_steps(resolution, limit=Q_LIMIT):
+    return math.ceil(math.log2(limit / resolution))
+
+
+def bisect_charge(hits, steps, name, limit=Q_LIMIT):
+    """Bracket of the least charge that hits after steps halvings, None if the limit misses."""
+    def verdict(charge):
+        answer = hits(charge)
+        if not isinstance(answer, bool):
+            raise ValueError(f"{name}: run at {charge * 1e15:.3f} fC gave {answer!r}, "
+                             f"not a verdict")
+        return answer
+
+    if not verdict(limit):
+        return None
+    low, high = 0.0, limit
+    for _ in range(steps):
         middle = (low + high) / 2
-        result = run_case(state, "CN", middle, environment, template)
-        runs += 1
-        print(f"  bisect {state.label} {middle * 1e15:8.3f} fC "
-              f"{'glitch' if glitches(result) else 'clean'}", flush=True)
-        if glitches(result):
+        if verdict(middle):
             high = middle
         else:
             low = middle
-    return (low, high), runs
+    return low, high
+
+
+def search_charge(state, node, test, resolution, environment, template, folder=None,
+                  known=None, design="conditional"):
+    """Bracket of the least charge on node that meets test, and the runs it took."""
+    runs = []
+
+    # Take a case that already ran instead of running it again
+    def hits(charge):
+        if known is not None and (known.state, known.node, known.charge) == (state, node, charge):
+            return test(known)
+        result = run_case(state, node, charge, environment, template, folder)
+        runs.append(result)
+        print(f"  {design} {state.label} {node} {charge * 1e15:8.3f} fC "
+              f"{'hit' if test(result) else 'clear'} ({result.seconds:.1f} s)", flush=True)
+        return test(result)
+
+    name = f"{design} {state.label} {node}"
+    return bisect_charge(hits, bisection_steps(resolution), name), runs
+
+
+def run_all(tasks, jobs):
+    """Results of the calls in tasks, in order, at most jobs at a time."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(task) for task in tasks]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
 
 
 # Report
@@ -347,7 +394,13 @@ def describe_width(result):
     return f"{result.width * 1e12:.0f} ps"
 
 
-def write_report(results, searches, netlist_hash):
+def describe_charge(bracket):
+    if bracket is None:
+        return f"none up to {Q_LIMIT * 1e15:.0f} fC"
+    return f"{bracket[1] * 1e15:.1f}"
+
+
+def write_report(results, searches, critical, hashes, jobs=JOBS):
     review = next(r for r in results
                   if r.node == "CN" and r.state == State(1, 1, 0))
     review_mirror = next(r for r in results
@@ -356,6 +409,8 @@ def write_report(results, searches, netlist_hash):
     held_upsets = [r for r in results if not r.state.agreeing and r.upset]
     amplitude = Q_LIMIT / (TAU_FALL - TAU_RISE)
     peak = review.peak_current
+    critical_steps = bisection_steps(CRITICAL_RESOLUTION)
+    critical_step = Q_LIMIT / 2 ** critical_steps
 
     lines = [
         "<!-- Generated by benches/celem2_strike/run.py. Do not edit by hand. -->",
@@ -366,6 +421,13 @@ def write_report(results, searches, netlist_hash):
         "pre-latch nodes Q1 and Q3 and Y is Q. The separate inverter chain that drives Q_N "
         "from CN is not part of this cell and was not simulated.",
         "",
+        "The cell holds CN with a conditional keeper. The keeper inverter drives CNB, and CNB "
+        "gates one device in series with each keeper input device (MPKA, MPKB, MNKA, MNKB). "
+        "While the inputs disagree, the input at 0 holds a high CN and the input at 1 holds a "
+        "low CN. While they agree, the keeper has no path to the rail that the input stacks "
+        "do not drive. The held-state critical charge is compared with the previous cell, "
+        "whose weak keeper inverter (MPKW, MNKW, L = 0.5 um) drove CN from CNB at all times.",
+        "",
         "## Setup",
         "",
         "You regenerate this report with the following command from the repository root.",
@@ -375,23 +437,29 @@ def write_report(results, searches, netlist_hash):
         "```",
         "",
         "The runner writes one deck for each case from benches/celem2_strike/strike.sp into "
-        "build/celem2_strike/ and runs ngspice there, one process at a time with one thread. "
-        "Each deck, log and waveform stays in that folder, so you can rerun a case by hand "
+        f"build/celem2_strike/, and for the previous cell into build/celem2_strike/"
+        f"{ALWAYS_ON_FOLDER}/, and runs ngspice there, up to {jobs} processes at a time with "
+        "one thread each. "
+        "Each deck, log and waveform stays in its folder, so you can rerun a case by hand "
         "with `PDK=ihp-sg13g2 ngspice -b <case>.sp` from that folder. The runner prints the "
         "wall time of each run on the console.",
         "",
         "| Item | Value |",
         "|---|---|",
         f"| Netlist | cells/whf_celem2_1/whf_celem2_1.cdl, hand schematic, no extraction, "
-        f"SHA-256 {netlist_hash[:16]} |",
-        "| Models | cornerMOSlv.lib section mos_tt (PSP, OSDI), loaded through the kit's .spiceinit |",
+        f"SHA-256 {hashes['conditional'][:16]} |",
+        f"| Previous cell | benches/celem2_strike/always_on_keeper.cdl, hand schematic, "
+        f"SHA-256 {hashes['always-on'][:16]} |",
+        "| Models | cornerMOSlv.lib section mos_tt (PSP, OSDI), loaded through the kit's "
+        ".spiceinit |",
         f"| Corner | tt, {VDD} V, 25 C |",
         f"| Load on Y | {LOAD} |",
-        f"| Pulse | double exponential, rise {TAU_RISE * 1e12:.0f} ps, fall {TAU_FALL * 1e12:.0f} ps, "
-        f"at {T_STRIKE * 1e9:.0f} ns |",
+        f"| Pulse | double exponential, rise {TAU_RISE * 1e12:.0f} ps, "
+        f"fall {TAU_FALL * 1e12:.0f} ps, at {T_STRIKE * 1e9:.0f} ns |",
         f"| Charge | {Q_LIMIT * 1e15:.0f} fC, simulated peak current {peak * 1e3:.2f} mA |",
         "| Time step | at most 1 ps over the whole run |",
-        f"| Upset | Y on the wrong side of VDD/2 at {(T_CHECK - T_STRIKE) * 1e9:.0f} ns after the strike |",
+        f"| Upset | Y on the wrong side of VDD/2 at {(T_CHECK - T_STRIKE) * 1e9:.0f} ns "
+        f"after the strike |",
         "| Glitch width | first crossing of VDD/2 toward the wrong rail to the last return |",
         "",
         "The polarity pushes the struck node toward the other rail. The injected charge is "
@@ -413,10 +481,35 @@ def write_report(results, searches, netlist_hash):
 
     lines += [
         "",
+        "## Held-state critical charge",
+        "",
+        "The critical charge of a held state is the least charge of the same pulse, on CN or "
+        f"on CNB, that leaves Y wrong {(T_CHECK - T_STRIKE) * 1e9:.0f} ns after the strike. "
+        f"The search runs {Q_LIMIT * 1e15:.0f} fC first. If that flips Y, it halves the "
+        f"interval from 0 to {Q_LIMIT * 1e15:.0f} fC {critical_steps} times, so the table "
+        f"gives a charge that flips Y, and {critical_step * 1e15:.2f} fC less leaves Y right. "
+        f"A state that {Q_LIMIT * 1e15:.0f} fC does not flip has no critical charge in this "
+        "range.",
+        "",
+        "| A | B | CN before | Struck node | Conditional keeper (fC) | Always-on keeper (fC) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for state in STATES:
+        for node in ("CN", "CNB"):
+            if state.agreeing:
+                continue
+            new, _ = critical[("conditional", state, node)]
+            old, _ = critical[("always-on", state, node)]
+            lines.append(f"| {state.a} | {state.b} | {state.cn} | {node} | "
+                         f"{describe_charge(new)} | {describe_charge(old)} |")
+
+    lines += [
+        "",
         "## Least charge on CN that glitches Y",
         "",
-        f"The search runs by bisection between 0 and {Q_LIMIT * 1e15:.0f} fC to "
-        f"{Q_RESOLUTION * 1e15:.0f} fC. The run count excludes the {Q_LIMIT * 1e15:.0f} fC case above.",
+        f"In the agreeing states the search runs by bisection between 0 and "
+        f"{Q_LIMIT * 1e15:.0f} fC to {GLITCH_RESOLUTION * 1e15:.0f} fC. The run count excludes "
+        f"the {Q_LIMIT * 1e15:.0f} fC case above.",
         "",
         "| A | B | CN before | Least charge (fC), clean to glitch | Runs |",
         "|---|---|---|---|---|",
@@ -426,7 +519,7 @@ def write_report(results, searches, netlist_hash):
             value = f"no glitch up to {Q_LIMIT * 1e15:.0f}"
         else:
             value = f"{bounds[0] * 1e15:.1f} to {bounds[1] * 1e15:.1f}"
-        lines.append(f"| {state.a} | {state.b} | {state.cn} | {value} | {runs} |")
+        lines.append(f"| {state.a} | {state.b} | {state.cn} | {value} | {len(runs)} |")
 
     lines += ["", "## The review's case", ""]
     lines.append(
@@ -444,12 +537,13 @@ def write_report(results, searches, netlist_hash):
             f"The case holds as a glitch and not as an upset. With A = B = 1 and CN at 0, "
             f"{Q_LIMIT * 1e15:.0f} fC on CN holds Y on the wrong side of VDD/2 for "
             f"{describe_width(review)}, against the review's estimate of about 180 ps. "
-            f"The keeper flips with CN, but the input stack overcomes it and restores CN, so Y "
-            f"returns. The mirrored state (A = B = 0, CN at 1) glitches Y for "
-            f"{describe_width(review_mirror)}. Q_N is driven from CN through its own two "
-            f"inverters, so it can be expected to glitch for about as long, although that chain "
-            f"was not simulated here. The pre-latch node strikes of the upset study do not cover "
-            f"this case.")
+            f"The keeper inverter flips CNB, which turns off the keeper path that held CN, but "
+            f"no keeper path leads to the wrong rail while A = B, so the input stack restores CN "
+            f"and Y returns. The mirrored state "
+            f"(A = B = 0, CN at 1) glitches Y for {describe_width(review_mirror)}. Q_N is driven "
+            f"from CN through its own two inverters, so it can be expected to glitch for about "
+            f"as long, although that chain was not simulated here. The pre-latch node strikes "
+            f"of the upset study do not cover this case.")
     else:
         lines.append(
             f"The case does not hold. {Q_LIMIT * 1e15:.0f} fC on CN does not move Y across VDD/2 "
@@ -461,17 +555,22 @@ def write_report(results, searches, netlist_hash):
             f"{sum(not r.state.agreeing for r in results)} strikes in those states flip the "
             f"output for good. In the latch the inputs disagree while a struck Q1 or Q3 has not "
             f"yet recovered, and after an adjacent pair upset that leaves the pre-latch wrong "
-            f"until the next write. A strike on CN or CNB in that time flips Q.")
+            f"until the next write. A strike on CN or CNB in that time flips Q if it exceeds "
+            f"the critical charge above.")
     else:
         lines.append("No strike in a held state with disagreeing inputs flipped the output.")
-    keeper_glitches = [r for r in results
-                       if r.state.agreeing and r.node == "CNB" and glitches(r)]
+    keeper_strikes = [r for r in results if r.state.agreeing and r.node == "CNB"]
+    keeper_glitches = [r for r in keeper_strikes if glitches(r)]
+    lines.append("")
     if keeper_glitches:
-        lines.append("")
         lines.append(
             f"In the agreeing states a strike on CNB also glitches Y in {len(keeper_glitches)} "
-            f"of 2 cases, because the weak keeper inverter pulls CN toward the wrong rail while the "
-            f"strike holds CNB beyond the rail.")
+            f"of {len(keeper_strikes)} cases.")
+    else:
+        count = "both" if len(keeper_strikes) == 2 else f"all {len(keeper_strikes)}"
+        lines.append(
+            f"In the agreeing states a strike on CNB leaves Y clean in {count} cases, because "
+            f"the keeper devices that CNB turns on are in series with input devices that are off.")
     if agreeing_upsets:
         lines.append("")
         lines.append(f"{len(agreeing_upsets)} strikes in the agreeing states left Y wrong at "
@@ -489,42 +588,80 @@ def print_wall_times(run_seconds):
           flush=True)
 
 
+def positive_count(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive count")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description=f"whf_celem2_1 node strike study on the schematic at tt. It strikes CN, "
-                    f"CNB and Y in every state, runs one deck a case in "
-                    f"{RUN_FOLDER.relative_to(ROOT)} and writes {REPORT.relative_to(ROOT)}.")
-    parser.parse_args(argv)
+                    f"CNB and Y in every state, finds the held-state critical charge on CN and "
+                    f"CNB for this cell and for {ALWAYS_ON_CDL.relative_to(ROOT)}, runs one "
+                    f"deck a case in {RUN_FOLDER.relative_to(ROOT)} and writes "
+                    f"{REPORT.relative_to(ROOT)}.")
+    parser.add_argument("--jobs", type=positive_count, default=JOBS,
+                        help=f"ngspice processes at a time (default {JOBS})")
+    args = parser.parse_args(argv)
 
+    started = time.perf_counter()
     environment, netlist_hash = prepare_run_folder()
+    always_on_folder = RUN_FOLDER / ALWAYS_ON_FOLDER
+    _, always_on_hash = prepare_run_folder(ALWAYS_ON_CDL, always_on_folder)
     template = TEMPLATE.read_text()
-    results, run_seconds = [], []
     print(f"run folder {RUN_FOLDER}", flush=True)
 
     # Run every state and node at the limit
-    for state in STATES:
-        for node in NODES:
-            result = run_case(state, node, Q_LIMIT, environment, template)
-            results.append(result)
-            run_seconds.append(result.seconds)
-            print(f"{state.label:16s} {node:4s} upset={'yes' if result.upset else 'no '} "
-                  f"glitch={describe_width(result):14s} final CN={result.final_cn:.3f} V "
-                  f"({result.seconds:.1f} s)", flush=True)
+    cases = [(state, node) for state in STATES for node in NODES]
+    results = run_all([lambda case=case: run_case(*case, Q_LIMIT, environment, template)
+                       for case in cases], args.jobs)
+    for result in results:
+        print(f"{result.state.label:16s} {result.node:4s} "
+              f"upset={'yes' if result.upset else 'no '} "
+              f"glitch={describe_width(result):14s} final CN={result.final_cn:.3f} V "
+              f"({result.seconds:.1f} s)", flush=True)
 
-    # Search the least glitching charge on CN
-    searches = {}
+    # Search the least glitching charge on CN and the held-state critical charges
+    tasks, keys = [], []
     for state in STATES:
-        if not state.agreeing:
+        if state.agreeing:
+            at_limit = next(r for r in results if r.state == state and r.node == "CN")
+            keys.append(("glitch", state, "CN"))
+            tasks.append(lambda state=state, known=at_limit: search_charge(
+                state, "CN", glitches, GLITCH_RESOLUTION, environment, template,
+                known=known))
             continue
-        at_limit = next(r for r in results if r.state == state and r.node == "CN")
-        searches[state] = bisect_charge(state, at_limit, environment, template)
+        for node in ("CN", "CNB"):
+            at_limit = next(r for r in results if r.state == state and r.node == node)
+            keys.append(("conditional", state, node))
+            tasks.append(lambda state=state, node=node, known=at_limit: search_charge(
+                state, node, flips, CRITICAL_RESOLUTION, environment, template, known=known))
+            keys.append(("always-on", state, node))
+            tasks.append(lambda state=state, node=node: search_charge(
+                state, node, flips, CRITICAL_RESOLUTION, environment, template,
+                folder=always_on_folder, design="always-on"))
+    found = dict(zip(keys, run_all(tasks, args.jobs)))
+    searches = {state: found[(kind, state, node)] for kind, state, node in keys
+                if kind == "glitch"}
+    critical = {key: value for key, value in found.items() if key[0] != "glitch"}
 
-    # Refuse a report if the schematic changed during the runs
-    if hashlib.sha256(CDL.read_bytes()).hexdigest() != netlist_hash:
-        raise RuntimeError(f"{CDL}: changed while the study ran, rerun")
+    # Refuse a report if a schematic changed during the runs
+    for path, digest in ((CDL, netlist_hash), (ALWAYS_ON_CDL, always_on_hash)):
+        if hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            raise RuntimeError(f"{path}: changed while the study ran, rerun")
+    run_seconds = [r.seconds for r in results]
+    run_seconds += [r.seconds for _, runs in found.values() for r in runs]
     print_wall_times(run_seconds)
-    write_report(results, searches, netlist_hash)
+    for (design, state, node), (bracket, runs) in critical.items():
+        print(f"critical charge {design:11s} {state.label} {node:3s} "
+              f"{describe_charge(bracket)} ({len(runs)} runs)", flush=True)
+    write_report(results, searches, critical,
+                 {"conditional": netlist_hash, "always-on": always_on_hash}, args.jobs)
     print(f"wrote {REPORT}", flush=True)
+    print(f"study wall time {time.perf_counter() - started:.0f} s with {args.jobs} jobs",
+          flush=True)
     return 0
 
 

@@ -113,7 +113,6 @@ def drop_boundary(assembly, drop):
             if p.kind == "open":
                 raise LayoutError(f"{assembly.recipe.path}: DROPS: {drop.net} beside "
                                   f"{assembly.recipe.columns[drop.column][0]} has no contacts")
-            drop.slot = slot
             return slot
     raise LayoutError(f"{assembly.recipe.path}: DROPS: no boundary beside "
                       f"{assembly.recipe.columns[drop.column][0]} carries {drop.net} in both rows")

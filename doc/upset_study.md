@@ -15,7 +15,7 @@ The struck nodes are the eight pre-latch nodes Q1 to Q4 and NQ1 to NQ4, alone an
 | Middle node of the Q_N chain | It drives Q_N alone |
 | Q and Q_N | The output pins themselves |
 
-Strikes on the output stage were added after a simulation of whf_celem2_1, the C-element on its own, on the hand schematic at the typical corner (reports/upset/celem2_node_strike.md, made by benches/celem2_strike/run.py). With both inputs agreeing, 500 fC on the C-element node held the output wrong for 421 ps (inputs high) and 611 ps (inputs low), and the least charge that glitched the output at all was about 16 fC to 22 fC. With the inputs disagreeing, where only the keeper holds the node, every strike on the C-element node or the keeper node flipped the output for good. The sign-off run repeats the agreeing cases on the extracted cell through the rows celem2_cn_strike_upset and celem2_cn_strike_glitch of signoff/whichfirst.toml.
+Strikes on the output stage were added after a simulation of whf_celem2_1, the C-element on its own, on the hand schematic at the typical corner (reports/upset/celem2_node_strike.md, made by benches/celem2_strike/run.py). With the always-on keeper of the first version and both inputs agreeing, 500 fC on the C-element node held the output wrong for 421 ps (inputs high) and 611 ps (inputs low), and about 16 fC to 22 fC glitched the output. With the conditional keeper the same run gives 330 ps and 354 ps, and 26 fC to 32 fC. With the inputs disagreeing, where only the keeper holds the node, every strike of 500 fC on the C-element node or the keeper node flips the output for good, and the least such charge is 9.3 fC to 12.2 fC. The sign-off run repeats the agreeing cases on the extracted cell through the rows celem2_cn_strike_upset and celem2_cn_strike_glitch of signoff/whichfirst.toml.
 
 ## Classes
 

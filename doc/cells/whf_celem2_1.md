@@ -27,7 +27,7 @@ The keeper inverter (MPKI, MNKI) drives CNB, and a conditional keeper holds CN f
 | MPKI, MNKI | 0.3, 0.2 | Keeper inverter, small because its gates load CN |
 | MPY, MNY | 0.8, 0.5 | Output drive |
 
-All lengths are 0.13 um. The fingers stop at 0.8 um and 0.5 um because taller devices leave fewer than three wiring levels between the rows. The sizes were chosen with a sizing sweep on the hand schematic, run once outside the project with the delay conditions of the rows below (its script is not committed). Every device on CN slows both edges, so the keeper, the keeper inverter and the output inverter were made as small as the delay bar needed. In that sweep a keeper of 0.5 um and 0.36 um raised the least held-state critical charge on CN from 10.3 fC to 13.7 fC but made Y fall 7 ps slower, which the 100 ps bar does not leave room for. The feedback devices were kept at 0.3 um, because halving them gained only about 3 ps and they protect the held output against glitches on the inputs.
+All lengths are 0.13 um. The fingers stop at 0.8 um and 0.5 um because taller devices leave fewer than three wiring levels between the rows. The sizes were chosen with a sizing sweep on the hand schematic, run once outside the project with the delay conditions of the rows below (its script is not committed). Every device on CN slows both edges, so the keeper, the keeper inverter and the output inverter were made as small as the delay bar needed. In that sweep a keeper of 0.5 um and 0.36 um raised the least held-state critical charge on CN from 10.3 fC to 13.7 fC but made Y fall 7 ps slower, which the 100 ps bar does not leave room for. The feedback devices were kept at 0.3 um, because halving them gained only about 3 ps and they protect the held output against glitches on the inputs. Three fingers a stack gave 59 ps and 74 ps in the same sweep, against 69 ps and 85 ps for two, at two more columns; two fingers meet the bar with the smaller cell, which the latch also contains.
 
 ## Layout
 
@@ -58,6 +58,16 @@ Pins A and B rise from their gate contacts on level 2 into the P row and hold th
 | Y fall, last input, typical | 95.5 ps (sg13g2_nand2_1: 32.1 ps) | row celem2_y_fall |
 | Y rise and fall, slow corner | 131.4 ps and 150.0 ps (sg13g2_nand2_1: 34.2 ps and 48.5 ps) | stretch rows celem2_y_rise_slow and celem2_y_fall_slow |
 
-The delays are on the extraction from `signoff extract`, with 18.6 ps input slew, 1 fF on Y and 50% points; the slower of A last and B last is given, and B last is the slower in every case. The previous version gave 119.3 ps and 315.7 ps at the typical corner in the same bench. The static current, the strike figures and the held-state critical charges are in reports/celem2_static.md and reports/upset/celem2_node_strike.md.
+The delays are on the extraction from `signoff extract`, with 18.6 ps input slew, 1 fF on Y and 50% points; the slower of A last and B last is given, and B last is the slower in every case. The previous version gave 119.3 ps and 315.7 ps at the typical corner in the same bench.
+
+| Figure | Value | Made by |
+|---|---|---|
+| Static supply current, worst held state | 0.16 nA (typical), 1.18 nA (slow) | `benches/celem2_static/run.py` on the extraction, reports/celem2_static.md |
+| Output glitch after 500 fC on CN, inputs agreeing, extraction | 347 ps and 373 ps (typical), 454 ps and 482 ps (slow); previous version 438 ps and 654 ps, 577 ps and 796 ps | rows celem2_cn_strike_upset and celem2_cn_strike_glitch of `signoff run` |
+| Least charge on CN that glitches Y, inputs agreeing, hand schematic, typical | 31.2 fC to 32.2 fC (inputs high), 26.4 fC to 27.3 fC (inputs low) | `benches/celem2_strike/run.py`, reports/upset/celem2_node_strike.md |
+| Held-state critical charge on CN, hand schematic, typical | 9.8 fC to 12.2 fC over the four held states (always-on keeper: 7.3 fC to 13.2 fC) | same |
+| Held-state critical charge on CNB, hand schematic, typical | 9.3 fC to 11.2 fC (always-on keeper: 18.1 fC to 22.0 fC) | same |
+
+The conditional keeper raises the least critical charge of a held CN from 7.3 fC to 9.8 fC, but a held state still flips at about 10 fC on CN or CNB, far below the 500 fC of the upset study. The keeper inverter is smaller than before, so a strike on CNB needs about half the charge it did. The latch reaches a held state only while its pre-latch is latent.
 
 Timing tables, pin capacitance and switching energy come with the characterisation, which is not built yet.

@@ -3,6 +3,8 @@
 
 This study strikes the C-element node CN, the keeper node CNB and the output Y of the modified C-element whf_celem2_1 one at a time. In the latch, A and B are the pre-latch nodes Q1 and Q3 and Y is Q. The separate inverter chain that drives Q_N from CN is not part of this cell and was not simulated.
 
+The cell holds CN with a conditional keeper. The keeper inverter drives CNB, and CNB gates one device in series with each keeper input device (MPKA, MPKB, MNKA, MNKB). While the inputs disagree, the input at 0 holds a high CN and the input at 1 holds a low CN. While they agree, the keeper has no path to the rail that the input stacks do not drive. The held-state critical charge is compared with the previous cell, whose weak keeper inverter (MPKW, MNKW, L = 0.5 um) drove CN from CNB at all times.
+
 ## Setup
 
 You regenerate this report with the following command from the repository root.
@@ -11,11 +13,12 @@ You regenerate this report with the following command from the repository root.
 $PYTHON_EXE benches/celem2_strike/run.py
 ```
 
-The runner writes one deck for each case from benches/celem2_strike/strike.sp into build/celem2_strike/ and runs ngspice there, one process at a time with one thread. Each deck, log and waveform stays in that folder, so you can rerun a case by hand with `PDK=ihp-sg13g2 ngspice -b <case>.sp` from that folder. The runner prints the wall time of each run on the console.
+The runner writes one deck for each case from benches/celem2_strike/strike.sp into build/celem2_strike/, and for the previous cell into build/celem2_strike/always_on_keeper/, and runs ngspice there, up to 7 processes at a time with one thread each. Each deck, log and waveform stays in its folder, so you can rerun a case by hand with `PDK=ihp-sg13g2 ngspice -b <case>.sp` from that folder. The runner prints the wall time of each run on the console.
 
 | Item | Value |
 |---|---|
-| Netlist | cells/whf_celem2_1/whf_celem2_1.cdl, hand schematic, no extraction, SHA-256 3b1d20cd0e831cf6 |
+| Netlist | cells/whf_celem2_1/whf_celem2_1.cdl, hand schematic, no extraction, SHA-256 225f13ec16790dc4 |
+| Previous cell | benches/celem2_strike/always_on_keeper.cdl, hand schematic, SHA-256 a0349eecfd4abe89 |
 | Models | cornerMOSlv.lib section mos_tt (PSP, OSDI), loaded through the kit's .spiceinit |
 | Corner | tt, 1.2 V, 25 C |
 | Load on Y | 5 fF |
@@ -31,15 +34,15 @@ The polarity pushes the struck node toward the other rail. The injected charge i
 
 | A | B | CN before | Struck node | Injected (fC) | Upset | Glitch on Y | Final CN (V) |
 |---|---|---|---|---|---|---|---|
-| 1 | 1 | 0 | CN | +500.1 | no | 421 ps | 0.000 |
+| 1 | 1 | 0 | CN | +500.1 | no | 330 ps | 0.000 |
 | 1 | 1 | 0 | CNB | -500.1 | no | none | 0.000 |
-| 1 | 1 | 0 | Y | -500.1 | no | 295 ps | 0.000 |
-| 0 | 0 | 1 | CN | -500.1 | no | 611 ps | 1.200 |
-| 0 | 0 | 1 | CNB | +500.1 | no | 450 ps | 1.200 |
-| 0 | 0 | 1 | Y | +500.1 | no | 287 ps | 1.200 |
+| 1 | 1 | 0 | Y | -500.1 | no | 293 ps | 0.000 |
+| 0 | 0 | 1 | CN | -500.1 | no | 354 ps | 1.200 |
+| 0 | 0 | 1 | CNB | +500.1 | no | none | 1.200 |
+| 0 | 0 | 1 | Y | +500.1 | no | 283 ps | 1.200 |
 | 1 | 0 | 0 | CN | +500.1 | yes | permanent | 1.200 |
 | 1 | 0 | 0 | CNB | -500.1 | yes | permanent | 1.200 |
-| 1 | 0 | 0 | Y | -500.1 | no | 300 ps | 0.000 |
+| 1 | 0 | 0 | Y | -500.1 | no | 301 ps | 0.000 |
 | 1 | 0 | 1 | CN | -500.1 | yes | permanent | 0.000 |
 | 1 | 0 | 1 | CNB | +500.1 | yes | permanent | 0.000 |
 | 1 | 0 | 1 | Y | +500.1 | no | 287 ps | 1.200 |
@@ -48,23 +51,38 @@ The polarity pushes the struck node toward the other rail. The injected charge i
 | 0 | 1 | 0 | Y | -500.1 | no | 299 ps | 0.000 |
 | 0 | 1 | 1 | CN | -500.1 | yes | permanent | 0.000 |
 | 0 | 1 | 1 | CNB | +500.1 | yes | permanent | 0.000 |
-| 0 | 1 | 1 | Y | +500.1 | no | 294 ps | 1.200 |
+| 0 | 1 | 1 | Y | +500.1 | no | 293 ps | 1.200 |
+
+## Held-state critical charge
+
+The critical charge of a held state is the least charge of the same pulse, on CN or on CNB, that leaves Y wrong 5 ns after the strike. The search runs 500 fC first. If that flips Y, it halves the interval from 0 to 500 fC 10 times, so the table gives a charge that flips Y, and 0.49 fC less leaves Y right. A state that 500 fC does not flip has no critical charge in this range.
+
+| A | B | CN before | Struck node | Conditional keeper (fC) | Always-on keeper (fC) |
+|---|---|---|---|---|---|
+| 1 | 0 | 0 | CN | 11.2 | 12.7 |
+| 1 | 0 | 0 | CNB | 9.3 | 22.0 |
+| 1 | 0 | 1 | CN | 11.2 | 8.3 |
+| 1 | 0 | 1 | CNB | 11.2 | 18.1 |
+| 0 | 1 | 0 | CN | 12.2 | 13.2 |
+| 0 | 1 | 0 | CNB | 9.8 | 21.5 |
+| 0 | 1 | 1 | CN | 9.8 | 7.3 |
+| 0 | 1 | 1 | CNB | 10.7 | 18.1 |
 
 ## Least charge on CN that glitches Y
 
-The search runs by bisection between 0 and 500 fC to 1 fC. The run count excludes the 500 fC case above.
+In the agreeing states the search runs by bisection between 0 and 500 fC to 1 fC. The run count excludes the 500 fC case above.
 
 | A | B | CN before | Least charge (fC), clean to glitch | Runs |
 |---|---|---|---|---|
-| 1 | 1 | 0 | 21.5 to 22.5 | 9 |
-| 0 | 0 | 1 | 15.6 to 16.6 | 9 |
+| 1 | 1 | 0 | 31.2 to 32.2 | 9 |
+| 0 | 0 | 1 | 26.4 to 27.3 | 9 |
 
 ## The review's case
 
 The review expected a peak current of about 11 mA. That figure is the amplitude Q/(tau_fall - tau_rise) of the pulse, and the simulated peak is 7.74 mA.
 
-The case holds as a glitch and not as an upset. With A = B = 1 and CN at 0, 500 fC on CN holds Y on the wrong side of VDD/2 for 421 ps, against the review's estimate of about 180 ps. The keeper flips with CN, but the input stack overcomes it and restores CN, so Y returns. The mirrored state (A = B = 0, CN at 1) glitches Y for 611 ps. Q_N is driven from CN through its own two inverters, so it can be expected to glitch for about as long, although that chain was not simulated here. The pre-latch node strikes of the upset study do not cover this case.
+The case holds as a glitch and not as an upset. With A = B = 1 and CN at 0, 500 fC on CN holds Y on the wrong side of VDD/2 for 330 ps, against the review's estimate of about 180 ps. The keeper inverter flips CNB, which turns off the keeper path that held CN, but no keeper path leads to the wrong rail while A = B, so the input stack restores CN and Y returns. The mirrored state (A = B = 0, CN at 1) glitches Y for 354 ps. Q_N is driven from CN through its own two inverters, so it can be expected to glitch for about as long, although that chain was not simulated here. The pre-latch node strikes of the upset study do not cover this case.
 
-With disagreeing inputs only the keeper holds CN, and 8 of the 12 strikes in those states flip the output for good. In the latch the inputs disagree while a struck Q1 or Q3 has not yet recovered, and after an adjacent pair upset that leaves the pre-latch wrong until the next write. A strike on CN or CNB in that time flips Q.
+With disagreeing inputs only the keeper holds CN, and 8 of the 12 strikes in those states flip the output for good. In the latch the inputs disagree while a struck Q1 or Q3 has not yet recovered, and after an adjacent pair upset that leaves the pre-latch wrong until the next write. A strike on CN or CNB in that time flips Q if it exceeds the critical charge above.
 
-In the agreeing states a strike on CNB also glitches Y in 1 of 2 cases, because the weak keeper inverter pulls CN toward the wrong rail while the strike holds CNB beyond the rail.
+In the agreeing states a strike on CNB leaves Y clean in both cases, because the keeper devices that CNB turns on are in series with input devices that are off.
