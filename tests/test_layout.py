@@ -204,6 +204,18 @@ def test_faulty_recipe_stops_the_assembly(case, cell_copy, root, celem_build):
     assert message in str(caught.value)
 
 
+def test_rising_pin_past_the_rail_fails(cell_copy, root, celem_build):
+    os.chdir(root)
+    folder, _, _ = celem_build
+    built = assemble(cell_copy, "whf_celem2_1", folder)
+    # lower the VDD rail to 2.9 um; pin A's second track at 2.88 um would need first metal to 3.025 um
+    built.tech["rails"]["VDD"]["y0"] = 2.9
+    with pytest.raises(layout.LayoutError) as caught:
+        built.run()
+    print(caught.value)
+    assert "PINS: pin A needs first metal up to 3.025 um to hold two tracks" in str(caught.value)
+
+
 def test_sizing_and_schematic_must_agree(cell_copy, root):
     os.chdir(root)
     edit(cell_copy / "whf_celem2_1" / "whf_celem2_1.cdl", "MPY Y CN VDD VDD sg13_lv_pmos m=1 w=800.00n",

@@ -34,18 +34,11 @@ class AccessRule:
     grid: int
 
 
-# A Metal2 exit leaves a signal pin on a vertical Metal2 track of make_tracks.
-# Its Via1 cut (V1_a) sits with its Metal1 landing (as for AccessRule) wholly
-# inside the pin, centred on the manufacturing grid in x and y. Every grid y
-# is tried, not only the Metal1 tracks. At each y the via goes to the legal
-# position nearest the track, and a horizontal Metal2 jog of width Mn_a joins
-# it to the track when the two differ, at most one pitch apart. From there a
-# Metal2 wire of width Mn_a runs on the track to the top or the bottom cell
-# edge. The Metal2 landing is the same square as the Metal1 landing, because
-# the template has no Metal2 end enclosure of Via1. Landing, jog and wire keep
-# Mn_b from every cell Metal2 shape and the cut keeps V1_b from every cell
-# Via1 cut, both measured Euclidean as in the kit's DRC deck. Cell Metal2 on
-# the pin's own net blocks as well, because the LEF gives all of it as OBS.
+# A Metal2 exit is a Via1 on the pin (landing wholly inside, any grid y), a jog of
+# at most one pitch to a make_tracks Metal2 track inside the cell, and a wire on
+# that track to the top or bottom edge, all clear of the cell's Metal2 and Via1 by
+# Mn_b and V1_b, measured Euclidean as the kit's deck does. The template has no
+# Metal2 end enclosure of Via1, so the Metal2 landing is the Metal1 landing.
 @dataclass(frozen=True)
 class ExitRule:
     cut: int
