@@ -294,8 +294,9 @@ def pin_clearance(assembly):
     rule = assembly.rule
     clearance = rule.Mn_a + rule.Mn_b
     fixes = []
+    pins = pin_ranges(assembly)
     for what, left, right in metal2_extents(assembly):
-        for pin, (index, low, high) in pin_ranges(assembly).items():
+        for pin, (index, low, high) in pins.items():
             if right <= low and low - right < clearance:
                 fixes.append((index, clearance - (low - right)))
             elif left >= high and left - high < clearance:

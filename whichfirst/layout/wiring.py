@@ -5,7 +5,7 @@ import klayout.db as db
 from whichfirst.layout.activ import contact_centre
 from whichfirst.layout.diffusion import NATURAL_RAIL, crosses, joined
 from whichfirst.layout.gates import gate_net, gate_pads
-from whichfirst.layout.placement import device_x, device_y, drop_at, node_pair
+from whichfirst.layout.placement import device_x, device_y, drop_at, node_pair, pin_at
 from whichfirst.layout.rules import LayoutError
 
 
@@ -83,32 +83,31 @@ def draw_contacts(assembly):
     """Stretch contact metal to rails, across the other row and between the rows."""
     rule, canvas = assembly.rule, assembly.canvas
     rails = assembly.tech["rails"]
-    for rows in assembly.chain_nodes:
-        for p, n in zip(rows["p"], rows["n"]):
-            for node in (p, n):
-                if node.kind == "open":
-                    continue
-                box = stub(assembly, node)
-                canvas.insert("Metal1", box, node.net)
-                if node.net == NATURAL_RAIL[node.row]:
-                    edge = rule.to_dbu(rails["VSS"]["y1"] if node.row == "n" else rails["VDD"]["y0"])
-                    canvas.box("Metal1", box.left, box.bottom if node.row == "p" else edge,
-                               box.right, edge if node.row == "p" else box.top, node.net)
-                elif crosses(node):
-                    edge = rule.to_dbu(rails["VDD"]["y0"] if node.row == "n" else rails["VSS"]["y1"])
-                    end = box.bottom if node.row == "n" else box.top
-                    canvas.centred("Metal1", node.x, (edge + end) // 2, rule.M1_a, abs(edge - end), node.net)
-            if joined(p, n) and drop_at(assembly, slot_of(assembly, p)):
-                draw_drop(assembly, p, n, drop_at(assembly, slot_of(assembly, p)))
-            elif joined(p, n):
-                top, bottom = stub(assembly, p), stub(assembly, n)
-                width = rule.metal_pad_width() if boundary_pin(assembly, p) else rule.M1_a
-                canvas.box("Metal1", p.x - width // 2, bottom.top - rule.M1_a, p.x + width - width // 2,
-                           top.bottom + rule.M1_a, p.net)
-
-
-def slot_of(assembly, node):
-    return next(slot for slot in assembly.sequence if slot.kind == "boundary" and node in node_pair(assembly, slot))
+    for slot in assembly.sequence:
+        if slot.kind != "boundary":
+            continue
+        p, n = node_pair(assembly, slot)
+        for node in (p, n):
+            if node.kind == "open":
+                continue
+            box = stub(assembly, node)
+            canvas.insert("Metal1", box, node.net)
+            if node.net == NATURAL_RAIL[node.row]:
+                edge = rule.to_dbu(rails["VSS"]["y1"] if node.row == "n" else rails["VDD"]["y0"])
+                canvas.box("Metal1", box.left, box.bottom if node.row == "p" else edge,
+                           box.right, edge if node.row == "p" else box.top, node.net)
+            elif crosses(node):
+                edge = rule.to_dbu(rails["VDD"]["y0"] if node.row == "n" else rails["VSS"]["y1"])
+                end = box.bottom if node.row == "n" else box.top
+                canvas.centred("Metal1", node.x, (edge + end) // 2, rule.M1_a, abs(edge - end), node.net)
+        drop = drop_at(assembly, slot)
+        if joined(p, n) and drop:
+            draw_drop(assembly, p, n, drop)
+        elif joined(p, n):
+            top, bottom = stub(assembly, p), stub(assembly, n)
+            width = rule.metal_pad_width() if pin_at(assembly, slot) else rule.M1_a
+            canvas.box("Metal1", p.x - width // 2, bottom.top - rule.M1_a, p.x + width - width // 2,
+                       top.bottom + rule.M1_a, p.net)
 
 
 def draw_drop(assembly, p, n, drop):
@@ -121,10 +120,6 @@ def draw_drop(assembly, p, n, drop):
         canvas.box("Metal1", node.x - rule.M1_a // 2, min(y, end), node.x + rule.M1_a - rule.M1_a // 2,
                    max(y, end), node.net)
         canvas.centred("Metal1", node.x, y, rule.landing(), rule.landing(), node.net)
-
-
-def boundary_pin(assembly, node):
-    return any(node in node_pair(assembly, slot) for slot in assembly.pin_slots.values())
 
 
 # wires between the rows
