@@ -27,7 +27,7 @@ The keeper inverter (MPKI, MNKI) drives CNB, and a conditional keeper holds CN f
 | MPKI, MNKI | 0.3, 0.2 | Keeper inverter, small because its gates load CN |
 | MPY, MNY | 0.8, 0.5 | Output drive |
 
-All lengths are 0.13 um. The fingers stop at 0.8 um and 0.5 um because taller devices leave fewer than three wiring levels between the rows. The sizes were chosen with a sizing sweep on the hand schematic, run once outside the project with the delay conditions of the rows below (its script is not committed). Every device on CN slows both edges, so the keeper, the keeper inverter and the output inverter were made as small as the delay bar needed. In that sweep a keeper of 0.5 um and 0.36 um raised the least held-state critical charge on CN from 10.3 fC to 13.7 fC but made Y fall 7 ps slower, which the 100 ps bar does not leave room for. The feedback devices were kept at 0.3 um, because halving them gained only about 3 ps and they protect the held output against glitches on the inputs. Three fingers a stack gave 59 ps and 74 ps in the same sweep, against 69 ps and 85 ps for two, at two more columns; two fingers meet the bar with the smaller cell, which the latch also contains.
+All lengths are 0.13 um. The fingers stop at 0.8 um and 0.5 um because taller devices leave fewer than three wiring levels between the rows. Every device on CN slows both edges, so the keeper, the keeper inverter and the output inverter are as small as the 100 ps bar of the rows below needs, and a stronger keeper, which would raise the held-state critical charge, does not fit under the bar. The feedback devices stay at 0.3 um because they protect the held output against glitches on the inputs. A third finger in each stack would make both edges faster at the cost of two more columns, and two fingers meet the bar with the smaller cell, which the latch also contains. The sizes were chosen with a sweep on the hand schematic that was run outside the project and is not committed, so its figures are not quoted here. The figures below come from the committed benches.
 
 ## Layout
 
