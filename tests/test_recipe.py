@@ -69,7 +69,7 @@ REFUSED = {
     "rising pin without its own contact": ('"A": ("MPKA", "up")', '"A": ("MPA.0", "up")', "PINS",
                                            "has none of its own in PADS"),
     "rising pin on a drain": ('"Y": "MPY"', '"Y": ("MPY", "up")', "PINS", "only a gate pin rises"),
-    "pin of unknown form": ('"A": ("MPKA", "up")', '"A": ("MPKA", "down")', "PINS", "not a device or"),
+    "pin of unknown form": ('"A": ("MPKA", "up")', '"A": ("MPKA", "down")', "PINS", "not a device,"),
     "wire on missing net": ('("CNB", 0, "Metal1")', '("CNX", 0, "Metal1")', "WIRES", "CNX", "not in the schematic"),
     "wire on unknown layer": ('("CNB", 0, "Metal1")', '("CNB", 0, "Metal3")', "WIRES", "Metal3"),
     "negative level": ('("CNB", 0, "Metal1")', '("CNB", -1, "Metal1")', "WIRES", "-1"),

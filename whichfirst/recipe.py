@@ -6,6 +6,17 @@ from pathlib import Path
 from whichfirst import source
 
 BREAK = "break"
+
+
+class PIN:
+    """A pin that stands between chains on its own, with a lead in a row to a Via1 for that row's second metal."""
+
+    def __init__(self, port):
+        self.port = port
+
+    def __repr__(self):
+        return f"PIN({self.port!r})"
+
 ROWS = ("p", "n")
 SUPPLIES = ("VDD", "VSS")
 LAYERS = ("Metal1", "Metal2")
@@ -14,10 +25,11 @@ KEYS = {
     "PADS": "gate contact level of a device, {device: level}",
     "BRIDGES": "one gate contact shared by two neighbouring columns, (left device, right device, level)",
     "JOINS": "poly strip without a contact between the gates of two neighbouring columns, (left device, right device, level)",
-    "DROPS": "P and N contacts of a net led to a level each instead of strapped, (net, device beside them, P level, N level)",
+    "DROPS": "P and N contacts of a net led to a level each instead of strapped, (net, device beside them, P level, N level); None leaves a row out",
     "WIRES": "wire between the rows, (net, level), (net, level, layer) or (net, level, layer, first device, last device)",
     "ROW_WIRES": "Metal2 wire inside a row, (net, row)",
-    "PINS": "pin of each signal port, {port: device} or {port: (device, \"up\")}",
+    "PINS": "pin of each signal port, {port: device}, {port: (device, \"up\")} or {port: (\"slot\", row)}",
+    "BARS": "gate contact led into a row for that row's second metal, (device, row)",
     "LEFT": "net on the left of the first device of a row, {device: net}",
 }
 REQUIRED = ("COLUMNS", "PADS", "PINS")
@@ -33,6 +45,14 @@ class Pin:
     column: int
     row: str = ""
     up: bool = False          # a column pin that rises from its gate contact into the P row
+
+
+@dataclass
+class Bar:
+    column: int
+    row: str
+    net: str
+    level: int
 
 
 @dataclass
@@ -64,6 +84,8 @@ class Recipe:
     row_wires: list           # (net, row)
     pins: dict
     left: dict                # finger: net
+    bars: list = field(default_factory=list)
+    pin_slots: list = field(default_factory=list)     # (ports, column before which they stand)
     levels_named: list = field(default_factory=list)   # (key, what, level) of every level used
 
     def chains(self):
@@ -134,7 +156,16 @@ class Reader:
         if not isinstance(value, (list, tuple)) or not value:
             self.fail("COLUMNS", "must be a list of (P device, N device) pairs")
         columns, ends = [], []
+        self.pin_slots = []
         for position, entry in enumerate(value):
+            if isinstance(entry, PIN):
+                if columns and (not ends or ends[-1] != len(columns)):
+                    ends.append(len(columns))
+                if self.pin_slots and self.pin_slots[-1][1] == len(columns):
+                    self.pin_slots[-1][0].append(entry.port)
+                else:
+                    self.pin_slots.append(([entry.port], len(columns)))
+                continue
             if entry == BREAK:
                 if columns and (not ends or ends[-1] != len(columns)):
                     ends.append(len(columns))
@@ -229,9 +260,11 @@ class Reader:
             device = self.device_of(finger)
             if net in SUPPLIES or net not in (device["s"], device["d"]):
                 self.fail("DROPS", f"{net} is not a signal on the source or drain of {finger}")
-            p_level = self.level("DROPS", entry[2], f"the P contact of {net} beside {finger}")
-            n_level = self.level("DROPS", entry[3], f"the N contact of {net} beside {finger}")
-            if p_level < n_level:
+            if entry[2] is None and entry[3] is None:
+                self.fail("DROPS", f"the contacts of {net} beside {finger} need a level in at least one row")
+            p_level = None if entry[2] is None else self.level("DROPS", entry[2], f"the P contact of {net} beside {finger}")
+            n_level = None if entry[3] is None else self.level("DROPS", entry[3], f"the N contact of {net} beside {finger}")
+            if p_level is not None and n_level is not None and p_level < n_level:
                 self.fail("DROPS", f"the P contact of {net} beside {finger} would cross its N contact "
                                    f"(levels {p_level} and {n_level}); the P level must not be below the N level")
             drops.append(Drop(net, self.column_of[finger], p_level, n_level))
@@ -281,9 +314,18 @@ class Reader:
             if port not in self.schematic["ports"] or port in SUPPLIES:
                 self.fail("PINS", f"{port!r} is not a signal port of the schematic")
             up = False
+            if isinstance(reference, (list, tuple)) and len(reference) == 2 and reference[0] == "slot":
+                slot = next((column for ports, column in self.pin_slots if port in ports), None)
+                if slot is None:
+                    self.fail("PINS", f"pin {port} stands in a slot, but COLUMNS has no PIN({port!r})")
+                if reference[1] not in ROWS:
+                    self.fail("PINS", f"the lead of pin {port} runs in row {reference[1]!r}, not p or n")
+                pins[port] = Pin("slot", slot, reference[1])
+                continue
             if isinstance(reference, (list, tuple)):
                 if len(reference) != 2 or reference[1] != "up":
-                    self.fail("PINS", f"pin {port} is {reference!r}, not a device or (device, \"up\")")
+                    self.fail("PINS", f"pin {port} is {reference!r}, not a device, (device, \"up\") or "
+                                      "(\"slot\", row)")
                 reference, up = reference[0], True
             finger = self.finger("PINS", reference)
             device = self.device_of(finger)
@@ -304,7 +346,30 @@ class Reader:
         missing = sorted(set(self.schematic["ports"]) - set(pins) - set(SUPPLIES))
         if missing:
             self.fail("PINS", f"ports without a pin: {', '.join(missing)}")
+        unused = sorted(port for ports, _ in self.pin_slots for port in ports
+                        if port not in pins or pins[port].kind != "slot")
+        if unused:
+            self.fail("COLUMNS", f"PIN({unused[0]!r}) stands in COLUMNS, but PINS does not put {unused[0]} in a slot")
         return pins
+
+    def bars(self, value):
+        if not isinstance(value, (list, tuple)):
+            self.fail("BARS", "must be a list of (device, row)")
+        bars = []
+        for entry in value:
+            if not isinstance(entry, (list, tuple)) or len(entry) != 2:
+                self.fail("BARS", f"{entry!r} is not (device, row)")
+            finger = self.finger("BARS", entry[0])
+            if entry[1] not in ROWS:
+                self.fail("BARS", f"the bar of {finger} runs into row {entry[1]!r}, not p or n")
+            column = self.column_of[finger]
+            pad = self.pad_levels.get(column)
+            if pad is None:
+                self.fail("BARS", f"the gate of {finger} has no contact of its own in PADS to lead into a row")
+            level = pad if not isinstance(pad, tuple) else pad[0 if entry[1] == "p" else 1]
+            device = self.placed[column][0 if entry[1] == "p" else 1]
+            bars.append(Bar(column, entry[1], self.gate(device), level))
+        return bars
 
     def left(self, value):
         if not isinstance(value, dict):
@@ -325,6 +390,8 @@ def load(cell, schematic, cells_dir="cells"):
         raise RecipeError(f"{cell}: no layout recipe at {path}")
     values = source.execute(path, RecipeError)
     values.pop("BREAK", None)
+    if values.get("PIN") is PIN:
+        values.pop("PIN")
     reader = Reader(path, schematic)
     for key in values:
         if key not in KEYS:
@@ -345,6 +412,8 @@ def load(cell, schematic, cells_dir="cells"):
         row_wires=reader.row_wires(values.get("ROW_WIRES", [])),
         pins=reader.pins(values["PINS"]),
         left=reader.left(values.get("LEFT", {})),
+        bars=reader.bars(values.get("BARS", [])),
+        pin_slots=[(tuple(ports), column) for ports, column in reader.pin_slots],
         levels_named=reader.levels_named,
     )
 
@@ -360,10 +429,12 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("--cells", default="cells", help="folder of the cell folders")
     args = parser.parse_args(argv)
+    # read through the imported module, so that BREAK and PIN in a recipe are this module's own
+    from whichfirst import recipe as module
     try:
         schematic = cdl.read(Path(args.cells) / args.cell / f"{args.cell}.cdl", args.cell)
-        read = load(args.cell, schematic, args.cells)
-    except (RecipeError, cdl.CdlError) as error:
+        read = module.load(args.cell, schematic, args.cells)
+    except (module.RecipeError, cdl.CdlError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

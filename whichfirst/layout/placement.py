@@ -84,10 +84,13 @@ def rows_y(assembly):
 # slots
 
 def slots(assembly):
-    """Boundaries and columns, left to right; a break is two neighbouring boundaries."""
+    """Boundaries and columns, left to right; a break is two neighbouring boundaries, a pin slot stands alone."""
     assembly.sequence, assembly.column_slots, assembly.boundaries_of = [], {}, {}
+    groups = {column: ports for ports, column in assembly.recipe.pin_slots}
     column = 0
     for chain, rows in enumerate(assembly.chain_nodes):
+        if column in groups:
+            assembly.sequence.append(Slot("pins", groups[column]))
         count = len(rows["p"])
         for k in range(count):
             boundary = Slot("boundary", (chain, k))
@@ -100,22 +103,50 @@ def slots(assembly):
                 assembly.column_slots[column] = slot
                 column += 1
             left = boundary
+    if column in groups:
+        assembly.sequence.append(Slot("pins", groups[column]))
     assembly.pin_slots = {pin: pin_boundary(assembly, pin, where) for pin, where in assembly.recipe.pins.items()
                           if where.kind == "boundary"}
+    assembly.pin_groups = {port: slot for slot in assembly.sequence if slot.kind == "pins" for port in slot.index}
     assembly.drop_slots = {id(drop_boundary(assembly, drop)): drop for drop in assembly.recipe.drops}
 
 
+def group_pin_x(assembly, slot, port):
+    """x of a pin in a pin slot; the pins of one slot stand a site apart."""
+    return slot.x + slot.index.index(port) * assembly.site
+
+
+def group_via_x(assembly, slot):
+    """x of the Via1 at the end of every lead of a pin slot, one Metal2 width and spacing clear of its pins."""
+    rule = assembly.rule
+    last = slot.x + (len(slot.index) - 1) * assembly.site
+    return last + rule.metal_pad_width() // 2 + rule.Mn_a + rule.Mn_b + rule.V1_a // 2 + rule.V1_c1
+
+
 def drop_boundary(assembly, drop):
-    """The boundary beside a drop's device where both rows carry its net."""
+    """The boundary beside a drop's device where the rows that the drop names carry its net."""
+    rows = [row for row, level in (("P", drop.p_level), ("N", drop.n_level)) if level is not None]
+    name = assembly.recipe.columns[drop.column][0]
     for slot in assembly.boundaries_of[drop.column]:
         p, n = node_pair(assembly, slot)
-        if p.net == n.net == drop.net:
-            if p.kind == "open":
-                raise LayoutError(f"{assembly.recipe.path}: DROPS: {drop.net} beside "
-                                  f"{assembly.recipe.columns[drop.column][0]} has no contacts")
+        named = [p if row == "P" else n for row in rows]
+        if all(node.net == drop.net for node in named):
+            if any(node.kind == "open" for node in named):
+                raise LayoutError(f"{assembly.recipe.path}: DROPS: {drop.net} beside {name} has no contacts")
+            if len(rows) == 1 and p.net == n.net:
+                raise LayoutError(f"{assembly.recipe.path}: DROPS: both rows carry {drop.net} beside {name}; "
+                                  "give a level for each row")
             return slot
-    raise LayoutError(f"{assembly.recipe.path}: DROPS: no boundary beside "
-                      f"{assembly.recipe.columns[drop.column][0]} carries {drop.net} in both rows")
+    where = "both rows" if len(rows) == 2 else f"the {rows[0]} row"
+    raise LayoutError(f"{assembly.recipe.path}: DROPS: no boundary beside {name} carries {drop.net} in {where}")
+
+
+def slot_of(assembly, node):
+    """The boundary slot that holds a node."""
+    for slot in assembly.sequence:
+        if slot.kind == "boundary" and any(node is other for other in node_pair(assembly, slot)):
+            return slot
+    raise LayoutError(f"{assembly.cell}: node {node.net} in the {node.row} row has no boundary")
 
 
 def drop_at(assembly, slot):
@@ -145,7 +176,7 @@ def middle_metal(assembly, slot):
     if pin_at(assembly, slot):
         return rule.metal_pad_width() // 2
     p, n = node_pair(assembly, slot)
-    if joined(p, n) or crosses(p) or crosses(n):
+    if joined(p, n) or crosses(p) or crosses(n) or drop_at(assembly, slot):
         return rule.landing() // 2
     if bridge_at(assembly, slot):
         return rule.metal_pad_width() // 2
@@ -158,12 +189,84 @@ def column_metal(assembly, column):
     return 0
 
 
+def stub_span(assembly, node):
+    """Lowest and highest y of a node's contact metal."""
+    from whichfirst.layout.wiring import isolated, merged, stretched
+    part = assembly.parts[node.keeper]
+    box = merged(part.metal["left"] or part.metal["right"]).moved(0, device_y(assembly, node.keeper))
+    if isolated(assembly, node):
+        box = stretched(assembly, box, node.row)
+    return box.bottom, box.top
+
+
+def boundary_spans(assembly, slot):
+    """First metal at a boundary: (lowest y, highest y, half width) of each part."""
+    rule = assembly.rule
+    landing, pad_half = rule.landing() // 2, rule.metal_pad_width() // 2
+    p, n = node_pair(assembly, slot)
+    spans = [stub_span(assembly, node) + (stub_half(assembly),) for node in (p, n) if node.kind != "open"]
+    p_low = stub_span(assembly, p)[0] if p.kind != "open" else assembly.p_top
+    n_high = stub_span(assembly, n)[1] if n.kind != "open" else assembly.n_bottom
+    drop = drop_at(assembly, slot)
+    if pin_at(assembly, slot):
+        spans.append((n_high, p_low, pad_half))
+    elif drop is not None:
+        if drop.p_level is not None:
+            spans.append((assembly.level_y[drop.p_level] - landing, p_low, landing))
+        if drop.n_level is not None:
+            spans.append((n_high, assembly.level_y[drop.n_level] + landing, landing))
+    elif joined(p, n) or crosses(p) or crosses(n):
+        spans.append((n_high, p_low, landing))
+    bridge = bridge_at(assembly, slot)
+    if bridge is not None:
+        y = assembly.level_y[bridge[2]]
+        spans.append((y - rule.pad_height() // 2, y + rule.pad_height() // 2, pad_half))
+    return spans
+
+
+def column_spans(assembly, column):
+    """First metal over a column: pads, pin bars and bars into a row, as (lowest y, highest y, half width)."""
+    from whichfirst.layout.gates import gate_pads
+    rule = assembly.rule
+    pad_half, pad_height = rule.metal_pad_width() // 2, rule.pad_height()
+    spans = []
+    for _, level in gate_pads(assembly, column):
+        y = assembly.level_y[level]
+        spans.append((y - pad_height // 2, y + pad_height // 2, pad_half))
+    pin = column_pin(assembly, column)
+    if pin:
+        from whichfirst.layout.pins import extent
+        _, low, high = extent(assembly, pin, assembly.recipe.pins[pin])
+        spans.append((low, high, pad_half))
+    for bar in assembly.recipe.bars:
+        if bar.column == column:
+            from whichfirst.layout.wiring import bar_span
+            spans.append(bar_span(assembly, bar))
+    return spans
+
+
+def metal_gap(assembly, left_spans, right_spans):
+    """Least centre distance that keeps first metal of two neighbouring slots apart, or 0."""
+    needed = 0
+    for low, high, half in left_spans:
+        for other_low, other_high, other_half in right_spans:
+            if low - other_high < assembly.rule.M1_b and other_low - high < assembly.rule.M1_b:
+                needed = max(needed, half + assembly.rule.M1_b + other_half)
+    return needed
+
+
 def spacing(assembly, left, right):
     """Least centre distance between two neighbouring slots."""
     rule = assembly.rule
+    if "pins" in (left.kind, right.kind):
+        return pin_slot_spacing(assembly, left, right)
     if left.kind == "boundary" and right.kind == "boundary":
         needed = rule.Cnt_a + 2 * rule.Cnt_c + rule.Act_b
         metal = middle_metal(assembly, left) + middle_metal(assembly, right)
+        shift = end_shift(assembly, left) + end_shift(assembly, right)
+        if shift:
+            # a contact moved into the break must clear the next chain as a chain end would
+            needed = max(needed + shift, shift + 2 * stub_half(assembly) + rule.M1_b)
         return max(needed, metal + rule.M1_b if metal else 0)
     if left.kind == "column" and right.kind == "column":
         return column_spacing(assembly, left.index, right.index)
@@ -179,14 +282,19 @@ def spacing(assembly, left, right):
         if narrow or (len(widths) > 1 and assembly.parts[here].w < max(widths)):
             # the wider diffusion must clear the narrower device's gate poly
             needed = max(needed, rule.Cnt_a // 2 + rule.Cnt_c + rule.Gat_d + length(assembly, column.index) // 2)
-    metal = middle_metal(assembly, boundary)
-    pad = column_metal(assembly, column.index)
-    if metal and pad and not (bridge_at(assembly, boundary) and bridged(assembly, column.index)):
-        needed = max(needed, metal + rule.M1_b + pad)
-    if rising_pin(assembly, column.index) and node_pair(assembly, boundary)[0].kind != "open":
-        # the pin bar stands between the P contacts of its neighbours
-        needed = max(needed, stub_half(assembly) + rule.M1_b + pad)
+    if not (bridge_at(assembly, boundary) and bridged(assembly, column.index)):
+        needed = max(needed, metal_gap(assembly, boundary_spans(assembly, boundary),
+                                       column_spans(assembly, column.index)))
     return needed
+
+
+def pin_slot_spacing(assembly, left, right):
+    """A pin slot keeps first metal spacing from the contacts beside it; its leads reach right to their Via1."""
+    rule = assembly.rule
+    if left.kind == "pins":
+        reach = group_via_x(assembly, left) - left.x + rule.landing() // 2
+        return reach + rule.M1_b + max(stub_half(assembly), rule.metal_pad_width() // 2)
+    return max(stub_half(assembly), rule.metal_pad_width() // 2) + rule.M1_b + rule.metal_pad_width() // 2
 
 
 def column_spacing(assembly, left, right):
@@ -219,22 +327,28 @@ def margin(assembly):
 
 
 def shift_ends(assembly):
-    """Move a row's end contact outward where its supply crosses the other row."""
+    """Move a row's end contact outward where its supply crosses the other row, at the cell's or a chain's end."""
     rule = assembly.rule
-    boundaries = [slot for slot in assembly.sequence if slot.kind == "boundary"]
-    for slot in boundaries:
+    sequence = assembly.sequence
+    for k, slot in enumerate(sequence):
+        if slot.kind != "boundary":
+            continue
         p, n = node_pair(assembly, slot)
         for node, other in ((p, n), (n, p)):
             if not crosses(node) or other.kind == "open" or other.shift or node.shift:
                 continue
-            if slot not in (boundaries[0], boundaries[-1]):
+            first = k == 0 or sequence[k - 1].kind != "column"
+            last = k == len(sequence) - 1 or sequence[k + 1].kind != "column"
+            if not (first or last):
                 raise LayoutError(f"{assembly.cell}: {node.net} in the {node.row} row crosses the other row "
-                                  "inside the cell; put that device at a cell end")
-            outward = -1 if slot is boundaries[0] else 1
+                                  "inside a chain; put that device at a chain end")
+            outward = -1 if first else 1
             other.shift = outward * (stub_half(assembly) + rule.M1_b + rule.M1_a // 2)
 
 
 def end_shift(assembly, slot):
+    if slot.kind != "boundary":
+        return 0
     return max(abs(node.shift) for node in node_pair(assembly, slot))
 
 
@@ -256,7 +370,8 @@ def place(assembly):
 
 def position(assembly, extra):
     rule, sequence = assembly.rule, assembly.sequence
-    sequence[0].x = rule.snap_up(margin(assembly) + end_shift(assembly, sequence[0]))
+    edge = rule.metal_pad_width() // 2 + rule.M1_b // 2 if sequence[0].kind == "pins" else margin(assembly)
+    sequence[0].x = rule.snap_up(edge + end_shift(assembly, sequence[0]))
     for k in range(1, len(sequence)):
         slot = sequence[k]
         x = sequence[k - 1].x + spacing(assembly, sequence[k - 1], slot)
@@ -264,9 +379,13 @@ def position(assembly, extra):
             x = max(x, sequence[k - 2].x + spacing(assembly, sequence[k - 2], slot))
         slot.x = rule.snap_up(x + extra.get(k, 0))
     for k, slot in enumerate(sequence):
-        if slot.kind == "boundary" and all(node.kind == "open" for node in node_pair(assembly, slot)):
+        if slot.kind == "boundary" and all(node.kind == "open" for node in node_pair(assembly, slot)) \
+                and sequence[k - 1].kind == sequence[k + 1].kind == "column":
             slot.x = rule.snap_up((sequence[k - 1].x + sequence[k + 1].x) // 2)
-    right = sequence[-1].x + end_shift(assembly, sequence[-1]) + margin(assembly)
+    if sequence[-1].kind == "pins":
+        right = group_via_x(assembly, sequence[-1]) + rule.landing() // 2 + rule.M1_b // 2
+    else:
+        right = sequence[-1].x + end_shift(assembly, sequence[-1]) + margin(assembly)
     assembly.width = -(-right // assembly.site) * assembly.site
     for slot in sequence:
         if slot.kind == "boundary":
@@ -282,6 +401,11 @@ def pin_ranges(assembly):
     half = assembly.rule.metal_pad_width() // 2
     ranges = {}
     for pin, where in assembly.recipe.pins.items():
+        if where.kind == "slot":
+            slot = assembly.pin_groups[pin]
+            x = group_pin_x(assembly, slot, pin)
+            ranges[pin] = (assembly.sequence.index(slot), x - half, x + half)
+            continue
         slot = assembly.pin_slots[pin] if where.kind == "boundary" else assembly.column_slots[where.column]
         ranges[pin] = (assembly.sequence.index(slot), slot.x - half, slot.x + half)
     return ranges

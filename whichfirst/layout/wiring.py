@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from whichfirst.layout.activ import contact_centre
-from whichfirst.layout.diffusion import NATURAL_RAIL, crosses, joined
+from whichfirst.layout.diffusion import NATURAL_RAIL, SUPPLIES, crosses, joined
 from whichfirst.layout.gates import gate_net, gate_pads
 from whichfirst.layout.placement import device_x, device_y, drop_at, node_pair, pin_at
 from whichfirst.layout.rules import LayoutError
@@ -29,26 +29,46 @@ def merged(boxes):
     return found
 
 
-def stub(assembly, node):
-    """First-metal box of a contacted node, in cell coordinates."""
+def isolated(assembly, node):
+    """A signal contact that no strap, drop or pin joins to other first metal, so its stub alone meets the area rule."""
+    from whichfirst.layout.placement import slot_of
+    if node.net in SUPPLIES:
+        return False
+    slot = slot_of(assembly, node)
+    p, n = node_pair(assembly, slot)
+    drop = drop_at(assembly, slot)
+    dropped = drop is not None and (drop.p_level if node.row == "p" else drop.n_level) is not None
+    return not (joined(p, n) or dropped or pin_at(assembly, slot))
+
+
+def raw_stub(assembly, node):
     part = assembly.parts[node.keeper]
     column = assembly.column_of[node.keeper]
     side = "left" if node.x < device_x(assembly, column) else "right"
     x = node.x - contact_centre(assembly, part, side)
-    return stretched(assembly, merged(part.metal[side]).moved(x, device_y(assembly, node.keeper)), node.row)
+    return merged(part.metal[side]).moved(x, device_y(assembly, node.keeper))
+
+
+def stub(assembly, node):
+    """First-metal box of a contacted node, in cell coordinates."""
+    box = raw_stub(assembly, node)
+    return stretched(assembly, box, node.row) if isolated(assembly, node) else box
 
 
 def stub_extent(assembly, row):
-    """Highest N contact metal and lowest P contact metal."""
+    """Highest N contact metal and lowest P contact metal, stretched only where a contact stands alone."""
     edges = []
-    for column in assembly.recipe.columns:
-        name = column[0] if row == "p" else column[1]
-        for side in ("left", "right"):
-            box = merged(assembly.parts[name].metal[side])
-            if box.empty():
+    for rows in assembly.chain_nodes:
+        for node in rows[row]:
+            if node.kind == "open":
                 continue
-            box = stretched(assembly, box.moved(0, device_y(assembly, name)), row)
-            edges.append(box.bottom if row == "p" else box.top)
+            name = node.keeper
+            sides = [side for side in ("left", "right") if not merged(assembly.parts[name].metal[side]).empty()]
+            for side in sides:
+                box = merged(assembly.parts[name].metal[side]).moved(0, device_y(assembly, name))
+                if isolated(assembly, node):
+                    box = stretched(assembly, box, row)
+                edges.append(box.bottom if row == "p" else box.top)
     if not edges:
         raise LayoutError(f"{assembly.cell}: no contact metal in the {row} row")
     return min(edges) if row == "p" else max(edges)
@@ -62,7 +82,8 @@ def levels(assembly):
     half = rule.pad_height() // 2
     low = stub_extent(assembly, "n") + rule.M1_b + half
     high = stub_extent(assembly, "p") - rule.M1_b - half
-    pitch = max(rule.Mn_a + rule.Mn_b, rule.pad_height() + rule.M1_b)
+    # second-metal pitch, so that a Metal2 wire can run on every level
+    pitch = rule.Mn_a + rule.Mn_b
     count = (high - low) // pitch + 1
     if count < 1:
         raise LayoutError(f"{assembly.cell}: no room for a wiring level between the rows")
@@ -101,7 +122,7 @@ def draw_contacts(assembly):
                 end = box.bottom if node.row == "n" else box.top
                 canvas.centred("Metal1", node.x, (edge + end) // 2, rule.M1_a, abs(edge - end), node.net)
         drop = drop_at(assembly, slot)
-        if joined(p, n) and drop:
+        if drop:
             draw_drop(assembly, p, n, drop)
         elif joined(p, n):
             top, bottom = stub(assembly, p), stub(assembly, n)
@@ -114,6 +135,8 @@ def draw_drop(assembly, p, n, drop):
     """Lead the P contact down and the N contact up to their own levels, each ending on a landing."""
     rule, canvas = assembly.rule, assembly.canvas
     for node, level in ((p, drop.p_level), (n, drop.n_level)):
+        if level is None:
+            continue
         box = stub(assembly, node)
         y = assembly.level_y[level]
         end = box.bottom if node.row == "p" else box.top
@@ -138,7 +161,7 @@ def anchors(assembly, net, level):
             p, n = node_pair(assembly, slot)
             drop = drop_at(assembly, slot)
             if drop is not None:
-                if drop.net == net and level in (drop.p_level, drop.n_level):
+                if drop.net == net and reaches(assembly, drop, level):
                     found.append(p.x)
             elif joined(p, n) and p.net == net:
                 found.append(p.x)
@@ -146,6 +169,14 @@ def anchors(assembly, net, level):
         if pin == net and where.kind == "column" and not where.up:
             found.append(device_x(assembly, where.column))
     return sorted(set(found))
+
+
+def reaches(assembly, drop, level):
+    """A P contact led down passes every level from its own up; an N contact led up every level to its own."""
+    top = len(assembly.level_y) - 1
+    if drop.p_level is not None and drop.p_level <= level <= top:
+        return True
+    return drop.n_level is not None and 0 <= level <= drop.n_level
 
 
 def within(assembly, xs, span):
@@ -165,7 +196,7 @@ def metal2_extents(assembly):
         if wire.layer == "Metal2" and xs:
             found.append((f"WIRES: wire {wire.net} on level {wire.level}", xs[0] - end, xs[-1] + end))
     for net, row in assembly.recipe.row_wires:
-        xs = [node.x for rows in assembly.chain_nodes for node in rows[row] if node.net == net and node.kind != "open"]
+        xs = row_anchors(assembly, net, row)
         if xs:
             found.append((f"ROW_WIRES: wire {net} in the {row} row", min(xs) - end, max(xs) + end))
     return found
@@ -203,6 +234,39 @@ def via(assembly, x, y, net):
 
 # wires inside a row
 
+def row_track(assembly, row, track=0):
+    """y of a second-metal track inside a row: at the contacts, and clear of the nearest level's gate contacts."""
+    rule = assembly.rule
+    landing, pitch = rule.landing(), rule.Mn_a + rule.Mn_b
+    edges = [raw_stub(assembly, node) for rows in assembly.chain_nodes for node in rows[row] if node.kind != "open"]
+    if row == "p":
+        limit = assembly.level_y[-1] + rule.pad_height() // 2 + rule.M1_b + landing // 2
+        return max(min(box.top for box in edges) - landing // 2, limit) - track * pitch
+    limit = assembly.level_y[0] - rule.pad_height() // 2 - rule.M1_b - landing // 2
+    return min(max(box.bottom for box in edges) + landing // 2, limit) + track * pitch
+
+
+def bar_span(assembly, bar):
+    """Lowest and highest y and half width of a gate contact led into a row."""
+    rule = assembly.rule
+    y = assembly.level_y[bar.level]
+    track = row_track(assembly, bar.row)
+    if bar.row == "p":
+        return y - rule.pad_height() // 2, track + rule.landing() // 2, rule.landing() // 2
+    return track - rule.landing() // 2, y + rule.pad_height() // 2, rule.landing() // 2
+
+
+def row_anchors(assembly, net, row):
+    """x of every contact, bar and pin lead of a net that a second-metal wire in a row joins."""
+    from whichfirst.layout.placement import group_via_x
+    xs = [node.x for rows in assembly.chain_nodes for node in rows[row] if node.net == net and node.kind != "open"]
+    xs += [device_x(assembly, bar.column) for bar in assembly.recipe.bars if bar.net == net and bar.row == row]
+    for pin, where in assembly.recipe.pins.items():
+        if pin == net and where.kind == "slot" and where.row == row:
+            xs.append(group_via_x(assembly, assembly.pin_groups[pin]))
+    return sorted(set(xs))
+
+
 def draw_row_wires(assembly):
     """Second-metal wires inside a row, such as the midpoints of a stack; each takes its own track."""
     rule = assembly.rule
@@ -211,25 +275,35 @@ def draw_row_wires(assembly):
     for net, row in assembly.recipe.row_wires:
         nodes = [node for rows in assembly.chain_nodes for node in rows[row]
                  if node.net == net and node.kind != "open"]
-        if len(nodes) < 2:
-            raise LayoutError(f"{assembly.recipe.path}: ROW_WIRES: wire {net} meets {len(nodes)} contact"
-                              f"{'s' if len(nodes) != 1 else ''} of {net} in the {row} row and needs two")
-        stubs = [stub(assembly, node) for node in nodes]
-        xs = sorted(node.x for node in nodes)
+        xs = row_anchors(assembly, net, row)
+        if len(xs) < 2:
+            raise LayoutError(f"{assembly.recipe.path}: ROW_WIRES: wire {net} meets {len(xs)} contact"
+                              f"{'s' if len(xs) != 1 else ''}, bar or pin lead of {net} in the {row} row and "
+                              "needs two")
         reach = rule.V1_a // 2 + rule.V1_c1 + rule.Mn_b
         track = 0
         while any(track == other and xs[0] - reach < right and left < xs[-1] + reach
                   for other, left, right in taken[row]):
             track += 1
+        y = row_track(assembly, row, track)
         landing = rule.landing()
-        if row == "n":
-            y = max(box.bottom for box in stubs) + landing // 2 + track * pitch
-            inside = y + landing // 2 <= min(box.top for box in stubs)
-        else:
-            y = min(box.top for box in stubs) - landing // 2 - track * pitch
-            inside = y - landing // 2 >= max(box.bottom for box in stubs)
-        if not inside:
+        stubs = [stub(assembly, node) for node in nodes]
+        if track and any(y + landing // 2 <= box.bottom or y - landing // 2 >= box.top for box in stubs):
             raise LayoutError(f"{assembly.recipe.path}: ROW_WIRES: wire {net} needs track {track} of the {row} "
                               f"row, which leaves its contacts; move the wires that it crosses")
+        if track and any(bar.net == net and bar.row == row for bar in assembly.recipe.bars):
+            raise LayoutError(f"{assembly.recipe.path}: BARS: the bars of {net} reach only the first track of "
+                              f"the {row} row, and wire {net} needs track {track}")
         taken[row].append((track, xs[0], xs[-1]))
+        for bar in assembly.recipe.bars:
+            if bar.net == net and bar.row == row:
+                draw_bar(assembly, bar, y)
         metal2_run(assembly, xs, y, net)
+
+
+def draw_bar(assembly, bar, y):
+    """First metal from a gate contact into its row, up or down to the row's second-metal track."""
+    rule = assembly.rule
+    x = device_x(assembly, bar.column)
+    pad = assembly.level_y[bar.level]
+    assembly.canvas.box("Metal1", x - rule.M1_a // 2, min(pad, y), x + rule.M1_a - rule.M1_a // 2, max(pad, y), bar.net)
