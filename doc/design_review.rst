@@ -67,9 +67,12 @@ the review.
      - medium
      - Q_N has its own chain of two inverters from the C-element node. See the
        architecture, section "The hardened latch".
-     - Logic and arcs checks of the sign-off command on whf_srdnu_1, not built
-       yet because the cell is not drawn and no Liberty file exists. Held open
-       by ``whichfirst:arcs:run``.
+     - tests/test_srdnu_gates.py reads the schematic of whf_srdnu_1: Q is one
+       inverter on CN, Q_N the second of its own two inverters on CN, and no
+       gate of the Q_N chain is on Q. Faulty copies with the chain fed from Q
+       or straight from CN must fail. The logic and arcs checks of the
+       sign-off command come with the Liberty views and are held open by
+       ``whichfirst:arcs:run``.
    * - 5
      - Schmitt feedback drew a static current
      - In a hold state with disagreeing inputs, the outer device of one stack
@@ -90,6 +93,10 @@ the review.
        schematic). For whf_srdnu_1, the leakage figures
        of its characterisation, not built yet. Held open by
        ``whichfirst:liberty:run``.
+       For whf_srdnu_1, tests/test_srdnu_gates.py checks that each feedback
+       device of the latch's C-element has its series device gated by Q3, and
+       a faulty copy without MNFS must fail; its leakage figures come with the
+       characterisation.
    * - 6
      - Output glitches were not counted
      - In a stand-in run, a strike on Q1 and Q3, the two inputs of the
@@ -462,3 +469,75 @@ that covers it. The tests are in tests/ and run in CI.
      - tests/test_scripts.py, tests/test_celem2_static.py and
        tests/test_celem2_strike.py (--help starts no ngspice and makes no
        folder); ``git status`` after two runs of ``make studies``
+
+
+Review of the latch layout
+--------------------------
+
+These rows come from planning and drawing whf_srdnu_1. The planning search
+named in S1 was run outside the project and is not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 30 8 22 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - S1
+     - The pre-latch could not be wired in the gate order
+     - With each gate's two columns side by side (gate order G1 to G8, or the
+       two halves of the ring apart), every node's contacts form a Metal1
+       strap or jog across all levels, and the wires that cross a cut between
+       gates need six tracks that land on gate contacts. A search over the
+       wire levels found no wiring on three, four or five levels for these
+       orders.
+     - high
+     - The feedback PMOS of one gate and the feedback NMOS of another share a
+       column, because the gate table gives them the same input. A chain then
+       holds the stacks of two gates and the PMOS of the two gates after them,
+       so each node's P contact lies in one chain and its N contact in the
+       next, and no pre-latch node is a full strap. Four levels at the Metal2
+       pitch, fingers of at most 0.45 um (PMOS) and 0.40 um (NMOS), and the
+       set and reset inputs on Metal2 in the rows (doc/cells/whf_srdnu_1.md,
+       section "Track plan").
+     - drc, lvs, pex, lef and abutment checks of ``signoff run`` on
+       whf_srdnu_1, the kit's KLayout LVS (``make lvs-kit``),
+       tests/test_srdnu_layout.py
+   * - S2
+     - Every contact was stretched to the Metal1 area
+     - The generator grew each contact's metal to 0.09 um2 toward the middle
+       of the cell, also where a strap, a lead or a rail already gives the
+       area. With 0.40 um NMOS fingers the stretched contacts rose to 0.90 um
+       and left three levels where four fit.
+     - medium
+     - Only a contact that nothing else joins in Metal1 is stretched, and the
+       levels follow the contacts as drawn.
+     - tests/test_srdnu_layout.py (a lone contact meets the area rule, a
+       strapped one keeps its size); the Metal1 area rule of the drc check on
+       both cells
+   * - S3
+     - Supplies could cross the other row only at the cell's end
+     - The C-element's feedback chain ends with VSS in the P row and VDD in
+       the N row. In the latch the output inverters must stand at the cell's
+       end, so that nothing crosses the Q and Q_N pins, and the generator
+       refused the crossing there.
+     - medium
+     - A crossing is allowed at any chain end. The other row's contact moves
+       into the break and the break widens to keep a break's spacing from the
+       next chain (0.90 um in whf_srdnu_1).
+     - tests/test_srdnu_layout.py; drc and lvs checks of whf_srdnu_1
+   * - S4
+     - The latch is larger than the review expected
+     - whf_srdnu_1 is 61 sites, 3.59 times the area of sg13g2_dlhq_1, where
+       the review expected 2 to 2.6 times. Most pre-latch gaps are 0.455 um to
+       0.475 um instead of 0.255 um, because a contact led through a level
+       keeps Metal1 spacing from the gate contact beside it.
+     - low
+     - Open. The area is a recorded goal of the specification, not a limit.
+       The planning search did not weigh these gaps.
+     - Goal srdnu_1_area_vs_dlhq_1 of ``signoff run``. Held open by
+       ``plan:srdnu:area``.

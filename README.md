@@ -9,7 +9,8 @@ Each cell is described by three hand-written sources in cells/CELL/: the sizing 
 | Cell | Function | State |
 |---|---|---|
 | whf_celem2_1 | Modified C-element: Y follows A when A equals B and holds otherwise | Layout passes the sign-off command's drawn checks; Y rise and fall within 100 ps at the typical corner (rows celem2_y_rise, celem2_y_fall) |
-| whf_srdnu_1, whf_srdnu_2 | Hardened RS latch, active-low set and reset | Not drawn yet |
+| whf_srdnu_1 | Hardened RS latch, active-low set and reset | Layout passes the sign-off command's drawn checks; no timing views yet |
+| whf_srdnu_2 | As whf_srdnu_1 with twice the output drive | Not drawn yet |
 | whf_arb_1 | Two-way NAND arbiter with metastability filter | Not drawn yet |
 | whf_pfd_1, whf_pfd_2 | Phase-frequency detector | Not drawn yet |
 | whf_dcotrim4_1 | Inverter with a 4-bit binary switched load | Not drawn yet |

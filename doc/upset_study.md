@@ -1,6 +1,6 @@
 # Upset study
 
-The upset study shows, after extraction, which single and double strikes the hardened latch whf_srdnu_1 survives. It is not built yet. It comes after the latch has its layout and its Liberty views, and its rows stand in signoff/pending until then. This page states the method that the study will follow, so that the cases it must cover are fixed before it is written.
+The upset study shows, after extraction, which single and double strikes the hardened latch whf_srdnu_1 survives. It is not built yet. The latch has its layout; the study comes after its Liberty views, and its rows stand in signoff/pending until then. This page states the method that the study will follow, so that the cases it must cover are fixed before it is written.
 
 ## Strikes
 
