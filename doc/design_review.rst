@@ -243,8 +243,10 @@ the review.
        every phase an exit passes, 5 nm closer fails; blocked phase first
        and last), tests/test_layout.py (Metal2 across a pin and a row wire
        across a pin stop the build; the least Metal2 gap of the built cell
-       is 0.41 um). The routed block is not built yet and is held open by
-       ``whichfirst:routed:run``.
+       is 0.41 um), tests/test_srdnu_layout.py (the pins of whf_srdnu_1 in
+       their slot keep 0.41 um from all Metal2); ``make lef`` finds at least
+       one exit in every phase for all four pins of whf_srdnu_1. The routed
+       block is not built yet and is held open by ``whichfirst:routed:run``.
    * - L1
      - Latent states of the pre-latch
      - A schematic-level stand-in of the latch was simulated at both corners.
@@ -532,10 +534,12 @@ named in S1 was run outside the project and is not committed.
      - tests/test_srdnu_layout.py; drc and lvs checks of whf_srdnu_1
    * - S4
      - The latch is larger than the review expected
-     - whf_srdnu_1 is 61 sites, 3.59 times the area of sg13g2_dlhq_1, where
-       the review expected 2 to 2.6 times. Most pre-latch gaps are 0.455 um to
-       0.475 um instead of 0.255 um, because a contact led through a level
-       keeps Metal1 spacing from the gate contact beside it.
+     - whf_srdnu_1 is 59 sites, 3.47 times the area of sg13g2_dlhq_1, where
+       the review expected 2 to 2.6 times. 21 of the 34 boundary-to-column
+       gaps of the pre-latch are 0.455 um or 0.475 um instead of 0.255 um,
+       because a gate contact led into a row, or a Via1 landing on a contact
+       led through a level, keeps Metal1 spacing from its neighbour. Drawing
+       the landing only where a Via1 lands took the cell from 61 to 59 sites.
      - low
      - Open. The area is a recorded goal of the specification, not a limit.
        The planning search did not weigh these gaps.

@@ -199,6 +199,23 @@ def stub_span(assembly, node):
     return box.bottom, box.top
 
 
+def via_levels(assembly, net):
+    """Levels on which a Metal2 wire of a net runs, where a Via1 may land on its contacts."""
+    return {wire.level for wire in assembly.recipe.wires if wire.net == net and wire.layer == "Metal2"}
+
+
+def vertical(assembly, net, low, high, levels):
+    """A first-metal line from low to high, with a Via1 landing on each level where a Metal2 wire of the net runs."""
+    rule = assembly.rule
+    line, landing = rule.M1_a // 2, rule.landing() // 2
+    spans = [(low, high, line)]
+    for level in levels & via_levels(assembly, net):
+        y = assembly.level_y[level]
+        if low - landing <= y <= high + landing:
+            spans.append((y - landing, y + landing, landing))
+    return spans
+
+
 def boundary_spans(assembly, slot):
     """First metal at a boundary: (lowest y, highest y, half width) of each part."""
     rule = assembly.rule
@@ -207,15 +224,20 @@ def boundary_spans(assembly, slot):
     spans = [stub_span(assembly, node) + (stub_half(assembly),) for node in (p, n) if node.kind != "open"]
     p_low = stub_span(assembly, p)[0] if p.kind != "open" else assembly.p_top
     n_high = stub_span(assembly, n)[1] if n.kind != "open" else assembly.n_bottom
+    top = len(assembly.level_y) - 1
     drop = drop_at(assembly, slot)
     if pin_at(assembly, slot):
         spans.append((n_high, p_low, pad_half))
     elif drop is not None:
         if drop.p_level is not None:
-            spans.append((assembly.level_y[drop.p_level] - landing, p_low, landing))
+            y = assembly.level_y[drop.p_level]
+            spans += vertical(assembly, drop.net, y - rule.M1_a // 2, p_low, set(range(drop.p_level, top + 1)))
         if drop.n_level is not None:
-            spans.append((n_high, assembly.level_y[drop.n_level] + landing, landing))
-    elif joined(p, n) or crosses(p) or crosses(n):
+            y = assembly.level_y[drop.n_level]
+            spans += vertical(assembly, drop.net, n_high, y + rule.M1_a // 2, set(range(0, drop.n_level + 1)))
+    elif joined(p, n):
+        spans += vertical(assembly, p.net, n_high, p_low, set(range(top + 1)))
+    elif crosses(p) or crosses(n):
         spans.append((n_high, p_low, landing))
     bridge = bridge_at(assembly, slot)
     if bridge is not None:

@@ -140,9 +140,9 @@ def draw_drop(assembly, p, n, drop):
         box = stub(assembly, node)
         y = assembly.level_y[level]
         end = box.bottom if node.row == "p" else box.top
-        canvas.box("Metal1", node.x - rule.M1_a // 2, min(y, end), node.x + rule.M1_a - rule.M1_a // 2,
-                   max(y, end), node.net)
-        canvas.centred("Metal1", node.x, y, rule.landing(), rule.landing(), node.net)
+        reach = rule.M1_a // 2 if node.row == "p" else -(rule.M1_a // 2)
+        canvas.box("Metal1", node.x - rule.M1_a // 2, min(y - reach, end), node.x + rule.M1_a - rule.M1_a // 2,
+                   max(y - reach, end), node.net)
 
 
 # wires between the rows

@@ -46,6 +46,6 @@ An error in a recipe or a sizing table is one line that names the file, the key 
 cells/whf_celem2_1/layout.py: PINS: pin A is at MPB, whose gate, source and drain are B, CN and PM
 ```
 
-The placer keeps Metal1 of a boundary (a strap, a lead to a level, a contact) and of a column (a gate contact, a pin, a bar) apart by comparing their heights: two shapes that come within the Metal1 spacing in height get the Metal1 spacing across. A supply that crosses the other row (a PMOS to VSS) must stand at the end of a chain; the other row's contact there moves into the break or past the cell's end.
+The placer keeps Metal1 of a boundary (a strap, a lead to a level, a contact) and of a column (a gate contact, a pin, a bar) apart by comparing their heights: two shapes that come within the Metal1 spacing in height get the Metal1 spacing across. A strap or a lead is a plain Metal1 line, widened to a Via1 landing only on the levels where a Metal2 wire of its net runs. A supply that crosses the other row (a PMOS to VSS) must stand at the end of a chain; the other row's contact there moves into the break or past the cell's end.
 
 The recipes of whf_celem2_1 and whf_srdnu_1 and the test cells in tests/cases/cells (a split gate and a device of two fingers) are working examples. doc/cells/whf_celem2_1.md and doc/cells/whf_srdnu_1.md describe how their columns and wires were chosen.

@@ -17,7 +17,7 @@ The runner writes one deck for each corner into build/celem2_static/. Each deck 
 
 | Item | Value |
 |---|---|
-| Netlist | build/extracted/whf_celem2_1.spice from `signoff extract`, SHA-256 73709fb43f093d8a |
+| Netlist | build/extracted/whf_celem2_1.spice from `signoff extract`, SHA-256 d76bd159cc7475ab |
 | Models | cornerMOSlv.lib, loaded through the kit's .spiceinit |
 | Corner tt | mos_tt, 1.2 V, 25 C |
 | Corner ss | mos_ss, 1.08 V, 125 C |

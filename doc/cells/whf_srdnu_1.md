@@ -80,6 +80,6 @@ The set and reset pins stand on their own at the left end of the cell, a site ap
 
 ## Layout
 
-The cell is 61 sites wide (29.28 um by 3.78 um, 110.68 um2), 3.59 times the area of sg13g2_dlhq_1 (30.84 um2). Figures from `make gds` and the area figure of `signoff run signoff/whichfirst.toml`. The pins take 1.9 um, the pre-latch 15.3 um, the C-element 6.6 um and the outputs 4.1 um. Most gaps in the pre-latch are 0.455 um to 0.475 um instead of the contacted pitch of 0.255 um, because a contact led through a level must keep Metal1 spacing from the gate contact beside it.
+The cell is 59 sites wide (28.32 um by 3.78 um, 107.05 um2), 3.47 times the area of sg13g2_dlhq_1 (30.84 um2). Figures from `make gds` and the area figure and goal of `signoff run signoff/whichfirst.toml`. The pins take 1.9 um, the pre-latch 14.3 um, the C-element 6.6 um and the outputs 4.0 um. Of the 34 gaps between a boundary and a column in the pre-latch, 21 are 0.455 um or 0.475 um and 3 are 0.41 um instead of the contacted pitch of 0.255 um: a gate contact led into a row keeps Metal1 spacing from the contacts beside it, and a Via1 landing on a contact led through a level keeps it from the gate contact beside it.
 
 The layout passes the sign-off command's drc, abutment, lvs, pex, lef and original checks and the kit's KLayout LVS (`make lvs-kit`, cross-reference in build/lvs/whf_srdnu_1).

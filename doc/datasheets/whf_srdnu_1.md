@@ -22,11 +22,13 @@ Hardened RS latch with active-low set and reset, for the rows of sg13g2_stdcell.
 | 0 | 0 | 1 | 0 |
 | 1 | 1 | held | held |
 
+The sign-off command's logic check compares this table with the cell once its Verilog model exists, which the characterisation brings.
+
 ## Size
 
 | Cell | Width (sites) | Area (um2) | Ratio |
 |---|---|---|---|
-| whf_srdnu_1 | 61 | 110.68 | 3.59 |
+| whf_srdnu_1 | 59 | 107.05 | 3.47 |
 | sg13g2_dlhq_1 | 17 | 30.84 | 1 |
 
 Both cells are 3.78 um tall on the 0.48 um site. The area of whf_srdnu_1 is the figure whf_srdnu_1.area_um2 of `signoff run signoff/whichfirst.toml`; the ratio is the goal srdnu_1_area_vs_dlhq_1 of the same run. sg13g2_dlhq_1 is an unhardened gated latch, so the comparison gives the cost of the hardening in area.

@@ -13,7 +13,7 @@ You regenerate this report with the following command from the repository root.
 $PYTHON_EXE benches/celem2_strike/run.py
 ```
 
-The runner writes one deck for each case from benches/celem2_strike/strike.sp into build/celem2_strike/, and for the previous cell into build/celem2_strike/always_on_keeper/, and runs ngspice there, up to 7 processes at a time with one thread each. Each deck, log and waveform stays in its folder, so you can rerun a case by hand with `PDK=ihp-sg13g2 ngspice -b <case>.sp` from that folder. The runner prints the wall time of each run on the console.
+The runner writes one deck for each case from benches/celem2_strike/strike.sp into build/celem2_strike/, and for the previous cell into build/celem2_strike/always_on_keeper/, and runs ngspice there, up to 3 processes at a time with one thread each. Each deck, log and waveform stays in its folder, so you can rerun a case by hand with `PDK=ihp-sg13g2 ngspice -b <case>.sp` from that folder. The runner prints the wall time of each run on the console.
 
 | Item | Value |
 |---|---|
