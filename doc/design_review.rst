@@ -342,8 +342,8 @@ Review of the C-element after it was drawn
        input is low and each pull-down branch only while its input is high,
        so no branch fights a stack that switches CN. The stacks have two fingers, and the devices on CN
        were sized down (doc/cells/whf_celem2_1.md, section "Sizes"). The same
-       bench gives 81.5 ps and 95.5 ps at the typical corner, and 131.4 ps
-       and 150.0 ps at the slow corner.
+       bench gives 81.3 ps and 95.2 ps at the typical corner, and 131.0 ps
+       and 149.5 ps at the slow corner.
      - Rows celem2_y_rise and celem2_y_fall of signoff/whichfirst.toml (at
        most 100 ps, typical corner) and the stretch rows at the slow corner,
        on the extraction. tests/test_celem2_delay.py compares one delay with a

@@ -105,6 +105,25 @@ def test_single_row_drop_leaves_the_other_row_alone(latch):
     assert assembly.level_y[2] < lowest <= assembly.level_y[3]
 
 
+def test_landing_only_where_second_metal_lands(latch):
+    _, source, top, assembly = latch
+    via = region(source, top, 19)
+    metal1 = region(source, top, 8).merged()
+    # NQ2 runs on Metal1 at level 1; Q1 on Metal2 at level 0
+    _, nq2 = boundary_beside(assembly, "MP3F", "p", "NQ2")
+    _, q1 = boundary_beside(assembly, "MP2S", "p", "Q1")
+    near = lambda node: via & db.Region(db.Box(node.x - 5, 0, node.x + 5, assembly.height))
+    assert near(nq2).is_empty()
+    y = assembly.level_y[0]
+    assert not (via & db.Region(db.Box(q1.x - 5, y - 5, q1.x + 5, y + 5))).is_empty()
+    # between levels 1 and 2 the lead of NQ2 is a plain line
+    middle = (assembly.level_y[1] + assembly.level_y[2]) // 2
+    cut = metal1 & db.Region(db.Box(nq2.x - 300, middle - 5, nq2.x + 300, middle + 5))
+    widths = [polygon.bbox().width() for polygon in cut.each() if polygon.bbox().left <= nq2.x <= polygon.bbox().right]
+    print(f"NQ2 lead {widths} nm wide at {middle} nm")
+    assert widths == [assembly.rule.M1_a]
+
+
 def test_crossing_supplies_at_a_chain_end_inside_the_cell(latch):
     _, _, _, assembly = latch
     slot, vss = boundary_beside(assembly, "MPFS", "p", "VSS")

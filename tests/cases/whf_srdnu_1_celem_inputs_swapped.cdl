@@ -42,7 +42,7 @@ MP8S Q4 S_N VDD VDD sg13_lv_pmos m=1 w=450.00n l=130.00n ng=1
 MP8F Q4 NQ4 VDD VDD sg13_lv_pmos m=1 w=450.00n l=130.00n ng=1
 MN8F Q4 NQ1 MID8 VSS sg13_lv_nmos m=1 w=400.00n l=130.00n ng=1
 MN8S MID8 S_N VSS VSS sg13_lv_nmos m=1 w=400.00n l=130.00n ng=1
-* C-element on Q1 (outer input) and Q3 (inner input), node CN
+* C-element on Q1 and Q3, node CN; in this faulty copy the PMOS stack has Q3 outer and Q1 inner
 MPA PM Q3 VDD VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=2
 MPB CN Q1 PM VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=2
 MNA NM Q1 VSS VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=2

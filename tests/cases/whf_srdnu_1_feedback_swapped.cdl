@@ -12,7 +12,7 @@ MP2S Q1 S_N VDD VDD sg13_lv_pmos m=1 w=450.00n l=130.00n ng=1
 MP2F Q1 NQ1 VDD VDD sg13_lv_pmos m=1 w=450.00n l=130.00n ng=1
 MN2F Q1 NQ2 MID2 VSS sg13_lv_nmos m=1 w=400.00n l=130.00n ng=1
 MN2S MID2 S_N VSS VSS sg13_lv_nmos m=1 w=400.00n l=130.00n ng=1
-* G3 drives NQ2: R_N on MP3S and MN3S, Q1 on MP3F, Q2 on MN3F
+* G3 drives NQ2: R_N on MP3S and MN3S, and in this faulty copy Q2 on MP3F and Q1 on MN3F
 MP3S NQ2 R_N VDD VDD sg13_lv_pmos m=1 w=450.00n l=130.00n ng=1
 MP3F NQ2 Q2 VDD VDD sg13_lv_pmos m=1 w=450.00n l=130.00n ng=1
 MN3F NQ2 Q1 MID3 VSS sg13_lv_nmos m=1 w=400.00n l=130.00n ng=1

@@ -47,7 +47,7 @@ MPA PM Q1 VDD VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=2
 MPB CN Q3 PM VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=2
 MNA NM Q1 VSS VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=2
 MNB CN Q3 NM VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=2
-* Schmitt feedback on the stack midpoints, each cut by the inner input
+* Schmitt feedback on the stack midpoints; in this faulty copy only the PMOS one is cut by the inner input
 MPF PM CN PF VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MPFS PF Q3 VSS VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MNF NM CN VDD VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1

@@ -22,7 +22,7 @@ MP4S Q2 S_N VDD VDD sg13_lv_pmos m=1 w=450.00n l=130.00n ng=1
 MP4F Q2 NQ2 VDD VDD sg13_lv_pmos m=1 w=450.00n l=130.00n ng=1
 MN4F Q2 NQ3 MID4 VSS sg13_lv_nmos m=1 w=400.00n l=130.00n ng=1
 MN4S MID4 S_N VSS VSS sg13_lv_nmos m=1 w=400.00n l=130.00n ng=1
-* G5 drives NQ3: R_N on MP5S and MN5S, Q2 on MP5F, Q3 on MN5F
+* G5 drives NQ3: R_N on MP5S, Q2 on MP5F, Q3 on MN5F; this faulty copy leaves out MN5S
 MP5S NQ3 R_N VDD VDD sg13_lv_pmos m=1 w=450.00n l=130.00n ng=1
 MP5F NQ3 Q2 VDD VDD sg13_lv_pmos m=1 w=450.00n l=130.00n ng=1
 MN5F NQ3 Q3 MID5 VSS sg13_lv_nmos m=1 w=400.00n l=130.00n ng=1

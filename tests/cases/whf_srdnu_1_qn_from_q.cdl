@@ -67,7 +67,7 @@ MNKWB CN CNB KNB VSS sg13_lv_nmos m=1 w=200.00n l=130.00n ng=1
 * Q from one inverter on CN
 MPQ Q CN VDD VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=2
 MNQ Q CN VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=2
-* Q_N from its own chain of two inverters on CN
+* Q_N from a chain of two inverters; in this faulty copy the first one takes Q
 MPNI QNI Q VDD VDD sg13_lv_pmos m=1 w=450.00n l=130.00n ng=1
 MNNI QNI Q VSS VSS sg13_lv_nmos m=1 w=400.00n l=130.00n ng=1
 MPQN Q_N QNI VDD VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=2

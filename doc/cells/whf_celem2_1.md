@@ -54,16 +54,16 @@ Pins A and B rise from their gate contacts on level 2 into the P row and hold th
 | Figure | Value | Made by |
 |---|---|---|
 | Area | 36.29 um2 (was 23.59 um2) | `signoff run signoff/whichfirst.toml` |
-| Y rise, last input, typical | 81.5 ps (sg13g2_nand2_1: 24.4 ps) | rows celem2_y_rise of `signoff run`, bench celem2_delay |
-| Y fall, last input, typical | 95.5 ps (sg13g2_nand2_1: 32.1 ps) | row celem2_y_fall |
-| Y rise and fall, slow corner | 131.4 ps and 150.0 ps (sg13g2_nand2_1: 34.2 ps and 48.5 ps) | stretch rows celem2_y_rise_slow and celem2_y_fall_slow |
+| Y rise, last input, typical | 81.3 ps (sg13g2_nand2_1: 24.4 ps) | rows celem2_y_rise of `signoff run`, bench celem2_delay |
+| Y fall, last input, typical | 95.2 ps (sg13g2_nand2_1: 32.1 ps) | row celem2_y_fall |
+| Y rise and fall, slow corner | 131.0 ps and 149.5 ps (sg13g2_nand2_1: 34.2 ps and 48.5 ps) | stretch rows celem2_y_rise_slow and celem2_y_fall_slow |
 
 The delays are on the extraction from `signoff extract`, with 18.6 ps input slew, 1 fF on Y and 50% points; the slower of A last and B last is given, and B last is the slower in every case. The previous version gave 119.3 ps and 315.7 ps at the typical corner in the same bench.
 
 | Figure | Value | Made by |
 |---|---|---|
 | Static supply current, worst held state | 0.16 nA (typical), 1.18 nA (slow) | `benches/celem2_static/run.py` on the extraction, reports/celem2_static.md |
-| Output glitch after 500 fC on CN, inputs agreeing, extraction | 347 ps and 373 ps (typical), 454 ps and 482 ps (slow); previous version 438 ps and 654 ps, 577 ps and 796 ps | rows celem2_cn_strike_upset and celem2_cn_strike_glitch of `signoff run` |
+| Output glitch after 500 fC on CN, inputs agreeing, extraction | 346 ps and 373 ps (typical), 453 ps and 480 ps (slow); previous version 438 ps and 654 ps, 577 ps and 796 ps | rows celem2_cn_strike_upset and celem2_cn_strike_glitch of `signoff run` |
 | Least charge on CN that glitches Y, inputs agreeing, hand schematic, typical | 31.2 fC to 32.2 fC (inputs high), 26.4 fC to 27.3 fC (inputs low) | `benches/celem2_strike/run.py`, reports/upset/celem2_node_strike.md |
 | Held-state critical charge on CN, hand schematic, typical | 9.8 fC to 12.2 fC over the four held states (always-on keeper: 7.3 fC to 13.2 fC) | same |
 | Held-state critical charge on CNB, hand schematic, typical | 9.3 fC to 11.2 fC (always-on keeper: 18.1 fC to 22.0 fC) | same |
