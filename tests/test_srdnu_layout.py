@@ -210,3 +210,32 @@ def test_faulty_recipe_stops_the_assembly(case, cell_copy, root, latch):
         assemble(cell_copy, folder).run()
     print(caught.value)
     assert message in str(caught.value)
+
+
+# Spacing by the height of first metal
+
+class Rule:
+    M1_b = 180
+
+
+class Stub:
+    rule = Rule()
+
+
+@pytest.mark.parametrize("gap, needed", [(179, 80 + 180 + 150), (180, 0)])
+def test_metal_gap_at_the_spacing_limit(gap, needed):
+    # a line 160 nm wide ending 'gap' below a gate contact 300 nm wide
+    line, pad = [(0, 1000, 80)], [(1000 + gap, 1300 + gap, 150)]
+    assert placement.metal_gap(Stub(), line, pad) == needed
+    assert placement.metal_gap(Stub(), pad, line) == needed
+
+
+def test_metal_gap_takes_the_widest_pair_in_either_order():
+    line = (0, 2000, 80)
+    landing = (900, 1190, 145)
+    pad = (1000, 1300, 150)
+    far = (3000, 3300, 150)
+    for left, right in (([line, landing], [far, pad]), ([landing, line], [pad, far])):
+        print(f"{left} beside {right}: {placement.metal_gap(Stub(), left, right)} nm")
+        assert placement.metal_gap(Stub(), left, right) == 145 + 180 + 150
+        assert placement.metal_gap(Stub(), right, left) == 145 + 180 + 150

@@ -65,11 +65,6 @@ def column_pin(assembly, column):
                  if where.kind == "column" and where.column == column), None)
 
 
-def rising_pin(assembly, column):
-    return any(where.kind == "column" and where.column == column and where.up
-               for where in assembly.recipe.pins.values())
-
-
 # rows
 
 def rows_y(assembly):

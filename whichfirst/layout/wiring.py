@@ -30,7 +30,7 @@ def merged(boxes):
 
 
 def isolated(assembly, node):
-    """A signal contact that no strap, drop or pin joins to other first metal, so its stub alone meets the area rule."""
+    """A signal contact that no strap, drop or pin joins to other first metal, so its stub alone must meet the area rule."""
     from whichfirst.layout.placement import slot_of
     if node.net in SUPPLIES:
         return False
@@ -132,7 +132,7 @@ def draw_contacts(assembly):
 
 
 def draw_drop(assembly, p, n, drop):
-    """Lead the P contact down and the N contact up to their own levels, each ending on a landing."""
+    """Lead the P contact down and the N contact up to their own levels; a Metal2 wire there brings its own landing."""
     rule, canvas = assembly.rule, assembly.canvas
     for node, level in ((p, drop.p_level), (n, drop.n_level)):
         if level is None:
