@@ -501,8 +501,8 @@ named in S1 was run outside the project and is not committed.
      - The feedback PMOS of one gate and the feedback NMOS of another share a
        column, because the gate table gives them the same input. A chain then
        holds the stacks of two gates and the PMOS of the two gates after them,
-       so each node's P contact lies in one chain and its N contact in the
-       next, and no pre-latch node is a full strap. Four levels at the Metal2
+       so each node's P contact lies in one chain and its N contact in
+       another, and no pre-latch node is a full strap. Four levels at the Metal2
        pitch, fingers of at most 0.45 um (PMOS) and 0.40 um (NMOS), and the
        set and reset inputs on Metal2 in the rows (doc/cells/whf_srdnu_1.md,
        section "Track plan").

@@ -52,7 +52,7 @@ Each pre-latch column holds one gate net, shared by its PMOS and NMOS. Column Cj
 | 7 | MPKI, MPQ.0, MPQ.1, MPNI (CN) | CNB VDD Q VDD QNI | CNB VSS Q VSS QNI |
 | 8 | MPQN.0, MPQN.1 (QNI) | VDD Q_N VDD | VSS Q_N VSS |
 
-Every pre-latch node has its P contact in one chain and its N contact at an end of the next, so no pre-latch node is a full-height strap. Chain 5 ends with VSS in the P row and VDD in the N row; the VDD contact is moved into the break so that both reach their rails, and the break there is 0.90 um wide.
+Every pre-latch node has its P contact in one chain and its N contact at an end of another, so no pre-latch node is a full-height strap. Chain 5 ends with VSS in the P row and VDD in the N row; the VDD contact is moved into the break so that both reach their rails, and the break there is 0.90 um wide.
 
 ### Levels
 
