@@ -1,4 +1,4 @@
-"""Assembly of whf_srdnu_1: levels, pin slots, bars, single-row drops and a crossing at a chain end."""
+"""Assembly of whf_srdnu_1."""
 
 import os
 import shutil

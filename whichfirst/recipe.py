@@ -17,6 +17,7 @@ class PIN:
     def __repr__(self):
         return f"PIN({self.port!r})"
 
+
 ROWS = ("p", "n")
 SUPPLIES = ("VDD", "VSS")
 LAYERS = ("Metal1", "Metal2")
