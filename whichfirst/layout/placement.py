@@ -103,6 +103,8 @@ def slots(assembly):
     assembly.pin_slots = {pin: pin_boundary(assembly, pin, where) for pin, where in assembly.recipe.pins.items()
                           if where.kind == "boundary"}
     assembly.pin_groups = {port: slot for slot in assembly.sequence if slot.kind == "pins" for port in slot.index}
+    assembly.node_slots = {id(node): slot for slot in assembly.sequence if slot.kind == "boundary"
+                           for node in node_pair(assembly, slot)}
     assembly.drop_slots = {id(drop_boundary(assembly, drop)): drop for drop in assembly.recipe.drops}
 
 
@@ -138,10 +140,10 @@ def drop_boundary(assembly, drop):
 
 def slot_of(assembly, node):
     """The boundary slot that holds a node."""
-    for slot in assembly.sequence:
-        if slot.kind == "boundary" and any(node is other for other in node_pair(assembly, slot)):
-            return slot
-    raise LayoutError(f"{assembly.cell}: node {node.net} in the {node.row} row has no boundary")
+    slot = assembly.node_slots.get(id(node))
+    if slot is None:
+        raise LayoutError(f"{assembly.cell}: node {node.net} in the {node.row} row has no boundary")
+    return slot
 
 
 def drop_at(assembly, slot):
