@@ -57,21 +57,11 @@ def stub(assembly, node):
 
 def stub_extent(assembly, row):
     """Highest N contact metal and lowest P contact metal, stretched only where a contact stands alone."""
-    edges = []
-    for rows in assembly.chain_nodes:
-        for node in rows[row]:
-            if node.kind == "open":
-                continue
-            name = node.keeper
-            sides = [side for side in ("left", "right") if not merged(assembly.parts[name].metal[side]).empty()]
-            for side in sides:
-                box = merged(assembly.parts[name].metal[side]).moved(0, device_y(assembly, name))
-                if isolated(assembly, node):
-                    box = stretched(assembly, box, row)
-                edges.append(box.bottom if row == "p" else box.top)
-    if not edges:
+    from whichfirst.layout.placement import stub_span
+    spans = [stub_span(assembly, node) for rows in assembly.chain_nodes for node in rows[row] if node.kind != "open"]
+    if not spans:
         raise LayoutError(f"{assembly.cell}: no contact metal in the {row} row")
-    return min(edges) if row == "p" else max(edges)
+    return min(low for low, _ in spans) if row == "p" else max(high for _, high in spans)
 
 
 # levels
