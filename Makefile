@@ -7,7 +7,7 @@ STAMP := build/.installed
 
 .SECONDEXPANSION:
 
-.PHONY: all install template gds lef cdl built views lvs-kit studies unit signoff test clean
+.PHONY: all install template gds lef cdl built views lvs-kit static studies unit signoff test clean
 
 all: views
 
@@ -49,10 +49,14 @@ views: built
 lvs-kit: gds
 	$(RUN) -m whichfirst.kitlvs $(CELLS)
 
-# the project's own studies of whf_celem2_1 on the sign-off command's extraction
-studies: gds
+# the static current check of whf_celem2_1 on the sign-off command's extraction
+static: gds
 	signoff extract signoff/whichfirst.toml whf_celem2_1
 	$(RUN) benches/celem2_static/run.py
+
+# the project's own studies of whf_celem2_1; the strike study compares keeper versions,
+# so it runs here and not in make test
+studies: static
 	$(RUN) benches/celem2_strike/run.py
 
 unit: $(STAMP)
@@ -61,7 +65,7 @@ unit: $(STAMP)
 signoff: built
 	signoff run signoff/whichfirst.toml
 
-test: built lvs-kit studies unit signoff
+test: built lvs-kit static unit signoff
 
 clean:
 	rm -rf build

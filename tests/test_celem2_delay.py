@@ -1,38 +1,35 @@
 """whf_celem2_1 delay bench"""
 
 import dataclasses
-import importlib.util
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from benches.celem2_delay import signoff_bench as bench
+from whichfirst import kitlib, spice
+
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "celem2_delay" / "signoff_bench.py"
+SCRIPT = ROOT / "benches" / "celem2_delay" / "signoff_bench.py"
 GDS = ROOT / "build" / "gds" / "whf_celem2_1.gds"
 CORNER = "typ_1p20V_25C"
 VDD = 1.2
 
 
-@pytest.fixture(scope="module")
-def bench():
-    spec = importlib.util.spec_from_file_location("celem2_delay_signoff_bench", BENCH)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 # Slower order
 
-def test_figures_take_the_slower_order(bench):
+@pytest.mark.parametrize("swap", [False, True])
+def test_figures_take_the_slower_order(swap):
     delays = {"y_rise_a_last": 80e-12, "y_rise_b_last": 70e-12,
               "y_fall_a_last": 60e-12, "y_fall_b_last": 90e-12,
               "nand2_rise_a_last": 20e-12, "nand2_rise_b_last": 25e-12,
               "nand2_fall_a_last": 36e-12, "nand2_fall_b_last": 30e-12}
+    if swap:
+        delays = {key.replace("_a_", "_x_").replace("_b_", "_a_").replace("_x_", "_b_"): value
+                  for key, value in delays.items()}
     values = bench.figures(delays)
     print(values)
     assert values["y_rise_ps"] == pytest.approx(80)
@@ -43,21 +40,52 @@ def test_figures_take_the_slower_order(bench):
     assert values["y_fall_vs_nand2"] == pytest.approx(90 / 36)
 
 
+def edge_values(**changes):
+    """Outputs on their rails before and after every edge, every delay 50 ps."""
+    values = {}
+    for edge in bench.EDGES:
+        values[f"{edge.stem}_before"] = 0.0 if edge.output_rises else VDD
+        values[f"{edge.stem}_after"] = VDD if edge.output_rises else 0.0
+        values[edge.stem] = 50e-12
+    values.update(changes)
+    return values
+
+
+def test_check_edges_passes_settled_outputs():
+    bench.check_edges(edge_values(), VDD, "deck")
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"y_fall_b_last": None}, "measurement y_fall_b_last missing"),
+    ({"nand2_rise_a_last": -1e-12}, "nand2_rise_a_last delay -1e-12 s is not positive"),
+])
+def test_check_edges_fails_without_a_delay(changes, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        bench.check_edges(edge_values(**changes), VDD, "deck")
+
+
+@pytest.mark.parametrize("key, level, message", [
+    ("y_rise_a_last_before", 0.12, "y_rise_a_last output before the edge is 0.121 V"),
+    ("y_fall_a_last_after", 0.12, "y_fall_a_last output after the edge is 0.121 V"),
+    ("nand2_fall_b_last_before", 1.08, "nand2_fall_b_last output before the edge is 1.079 V"),
+])
+def test_check_edges_fails_just_past_a_rail(key, level, message):
+    low = level < VDD / 2
+    bench.check_edges(edge_values(**{key: level - 0.001 if low else level + 0.001}), VDD, "deck")
+    with pytest.raises(spice.SpiceError, match=message):
+        bench.check_edges(edge_values(**{key: level + 0.001 if low else level - 0.001}), VDD,
+                          "deck")
+
+
 # Liberty trip points
 
-def kit_root():
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set")
-    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-
-
-def test_ramp_from_the_kit_liberty(bench):
-    thresholds = bench.read_thresholds(bench.liberty_path(CORNER, os.environ))
+def test_ramp_from_the_kit_liberty():
+    thresholds = kitlib.thresholds(kitlib.path(CORNER))
     print(thresholds)
 
     # Compare with 18.6 ps between 20 % and 80 % at derate 1, so 18.6 / 0.6 = 31 ps rail to rail
-    assert thresholds.ramp(True) == pytest.approx(31.0e-12, rel=1e-9)
-    assert thresholds.ramp(False) == pytest.approx(31.0e-12, rel=1e-9)
+    assert thresholds.ramp(bench.TRANSITION, True) == pytest.approx(31.0e-12, rel=1e-9)
+    assert thresholds.ramp(bench.TRANSITION, False) == pytest.approx(31.0e-12, rel=1e-9)
     assert thresholds.delay_points(True, False) == (50, 50)
 
 
@@ -77,14 +105,14 @@ LIBERTY_HEAD = """library (test) {
 """
 
 
-def test_ramp_uses_derate_and_each_direction(bench, tmp_path):
+def test_ramp_uses_derate_and_each_direction(tmp_path):
     path = tmp_path / "test.lib"
     path.write_text(LIBERTY_HEAD)
-    thresholds = bench.read_thresholds(path)
+    thresholds = kitlib.thresholds(path)
 
     # Compare with rise 18.6 * 0.5 / 0.4 = 23.25 ps and fall 18.6 * 0.5 / 0.8 = 11.625 ps
-    assert thresholds.ramp(True) == pytest.approx(23.25e-12, rel=1e-9)
-    assert thresholds.ramp(False) == pytest.approx(11.625e-12, rel=1e-9)
+    assert thresholds.ramp(18.6e-12, True) == pytest.approx(23.25e-12, rel=1e-9)
+    assert thresholds.ramp(18.6e-12, False) == pytest.approx(11.625e-12, rel=1e-9)
 
 
 @pytest.mark.parametrize("change", [
@@ -92,64 +120,16 @@ def test_ramp_uses_derate_and_each_direction(bench, tmp_path):
     ("slew_upper_threshold_pct_rise : 70", "slew_upper_threshold_pct_rise : 20"),
     ("slew_upper_threshold_pct_fall : 90", "slew_upper_threshold_pct_fall : 10"),
 ])
-def test_garbled_liberty_fails(bench, tmp_path, change):
+def test_garbled_liberty_fails(tmp_path, change):
     path = tmp_path / "test.lib"
     path.write_text(LIBERTY_HEAD.replace(*change))
-    with pytest.raises(bench.BenchError, match="test.lib"):
-        bench.read_thresholds(path)
-    with pytest.raises(bench.BenchError, match="missing"):
-        bench.read_thresholds(tmp_path / "absent.lib")
-
-
-# Netlist reading
-
-CELLS = """* two cells
-.subckt whf_celem2_1 A B Y
-+ VDD VSS
-X3 nm B cn VSS sg13_lv_nmos w=0.5u l=0.13u
-.ends whf_celem2_1
-.subckt sg13g2_nand2_1 Y A B VDD VSS
-X0 net1 B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-.ends sg13g2_nand2_1
-"""
-
-
-def test_ports_follow_the_netlist(bench):
-    assert bench.subckt_ports(CELLS, "whf_celem2_1", "cells") == ["a", "b", "y", "vdd", "vss"]
-    assert bench.subckt_ports(CELLS, "sg13g2_nand2_1", "cells") == ["y", "a", "b", "vdd", "vss"]
-
-
-@pytest.mark.parametrize("text, message", [
-    ("", "no .subckt"),
-    (CELLS.replace(".ends whf_celem2_1\n", ""), "no .ends"),
-    (CELLS.replace(".ends sg13g2_nand2_1\n", ""), "no .ends"),
-    (CELLS.replace(" cn ", " cx "), "no net CN"),
-    (CELLS.replace("+ VDD VSS", "+ VDD"), "ports"),
-])
-def test_garbled_netlist_text_fails(bench, text, message):
-    with pytest.raises(bench.BenchError, match=message):
-        for cell in ("whf_celem2_1", "sg13g2_nand2_1"):
-            bench.subckt_ports(text, cell, "cells")
+    with pytest.raises(kitlib.KitLibError, match="test.lib"):
+        kitlib.thresholds(path)
+    with pytest.raises(kitlib.KitLibError, match="missing"):
+        kitlib.thresholds(tmp_path / "absent.lib")
 
 
 # Runs on the kit
-
-@pytest.fixture(scope="module")
-def kit(tmp_path_factory):
-    """Header, start-up file and environment for ngspice at the typical corner."""
-    for tool in ("ngspice", "signoff"):
-        if not shutil.which(tool):
-            pytest.fail(f"{tool} is not on PATH")
-    ngspice = kit_root() / "libs.tech" / "ngspice"
-    folder = tmp_path_factory.mktemp("kit")
-    (folder / ".spiceinit").write_text((ngspice / ".spiceinit").read_text() + "set num_threads=1\n")
-    header = folder / "header.spice"
-    header.write_text(f".lib {ngspice / 'models' / 'cornerMOSlv.lib'} mos_tt\n"
-                      f".temp 25\n.param vdd={VDD}\n")
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1",
-                       SPICE_USERINIT_DIR=str(folder))
-    return header, environment
-
 
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
@@ -161,7 +141,7 @@ def extracted(tmp_path_factory):
     completed = subprocess.run(
         ["signoff", "extract", "signoff/whichfirst.toml", "whf_celem2_1", "sg13g2_nand2_1",
          "--out", str(folder / "extract"), "--to", str(folder)],
-        cwd=ROOT, capture_output=True, text=True, timeout=300)
+        cwd=ROOT, capture_output=True, text=True)
     assert completed.returncode == 0, completed.stdout + completed.stderr
     joined = folder / "cells.spice"
     joined.write_text((folder / "whf_celem2_1.spice").read_text()
@@ -169,33 +149,42 @@ def extracted(tmp_path_factory):
     return folder
 
 
-def bench_environment(kit, netlist, folder):
-    header, environment = kit
-    folder.mkdir(exist_ok=True)
-    return dict(environment, SIGNOFF_CORNER=CORNER, SIGNOFF_VDD=str(VDD),
-                SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder))
+def bench_environment(netlist, folder):
+    """What signoff gives the bench at the typical corner, with the module's own header."""
+    corner = spice.corner(CORNER, ROOT / spice.LIMITS)
+    setup = spice.own_setup(corner, folder / "kit")
+    return dict(setup.environment, SIGNOFF_CORNER=corner.name, SIGNOFF_PROCESS=corner.process,
+                SIGNOFF_VDD=str(corner.vdd), SIGNOFF_TEMP=str(corner.temp),
+                SIGNOFF_HEADER=str(setup.header), SIGNOFF_NETLIST=str(netlist),
+                SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
 
 
 def run_script(environment):
-    completed = subprocess.run([sys.executable, str(BENCH)], env=environment, cwd=ROOT,
-                               capture_output=True, text=True, timeout=300)
+    completed = subprocess.run([sys.executable, str(SCRIPT)], env=environment, cwd=ROOT,
+                               capture_output=True, text=True)
     print(completed.stdout, completed.stderr)
     return completed
 
 
-def test_missing_netlist_fails(kit, tmp_path):
-    completed = run_script(bench_environment(kit, tmp_path / "absent.spice", tmp_path / "run"))
+def delays(netlist, folder, plan=None):
+    run = spice.signoff_run(bench_environment(netlist, folder))
+    return bench.measure(run, kitlib.thresholds(kitlib.path(CORNER)), plan)
+
+
+def test_missing_netlist_fails(tmp_path):
+    completed = run_script(bench_environment(tmp_path / "absent.spice", tmp_path))
     assert completed.returncode == 1
     assert "absent.spice: file missing" in completed.stderr
 
 
-def test_garbled_netlist_fails_with_the_deck(kit, extracted, tmp_path):
+def test_garbled_netlist_fails_with_the_deck(extracted, tmp_path):
     netlist = tmp_path / "cells.spice"
     text = (extracted / "cells.spice").read_text()
-    netlist.write_text(re.sub(r"(?m)^(X\d+ \S+ \S+ \S+ \S+ sg13_lv_nmos) .*$", r"\1 w=", text, count=1))
-    completed = run_script(bench_environment(kit, netlist, tmp_path / "run"))
+    netlist.write_text(re.sub(r"(?m)^(X\d+ \S+ \S+ \S+ \S+ sg13_lv_nmos) .*$", r"\1 w=", text,
+                              count=1))
+    completed = run_script(bench_environment(netlist, tmp_path / "run"))
     assert completed.returncode == 1
-    assert f"ngspice failed on {tmp_path / 'run' / 'y_rise_a_last.sp'}" in completed.stderr
+    assert f"ngspice failed on {tmp_path / 'run' / 'delays.sp'}" in completed.stderr
 
 
 def fake_cell(output_device):
@@ -211,44 +200,35 @@ def fake_cell(output_device):
 
 
 @pytest.mark.parametrize("device, message", [
-    ("X0 Y VDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u", "measurement delay missing"),
-    ("X0 Y VSS VDD VDD sg13_lv_pmos w=0.5u l=0.13u", "y before the edge is 1.200 V"),
+    ("X0 Y VDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u", "y_rise_a_last output after the edge is 0.000 V"),
+    ("X0 Y VSS VDD VDD sg13_lv_pmos w=0.5u l=0.13u",
+     "y_rise_a_last output before the edge is 1.200 V"),
 ])
-def test_stuck_output_fails_with_the_deck(kit, extracted, tmp_path, device, message):
+def test_stuck_output_fails_with_the_deck(extracted, tmp_path, device, message):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(fake_cell(device) + (extracted / "sg13g2_nand2_1.spice").read_text())
-    completed = run_script(bench_environment(kit, netlist, tmp_path / "run"))
+    completed = run_script(bench_environment(netlist, tmp_path / "run"))
     assert completed.returncode == 1
     assert message in completed.stderr
-    assert str(tmp_path / "run" / "y_rise_a_last.sp") in completed.stderr
+    assert str(tmp_path / "run" / "delays") in completed.stderr
 
 
-def edge_delay(bench, kit, extracted, folder, figure, last, step=None, **changes):
-    environment = bench_environment(kit, extracted / "cells.spice", folder)
-    settings = bench.read_settings(environment)
-    thresholds = bench.read_thresholds(bench.liberty_path(CORNER, environment))
-    edge = next(edge for edge in bench.EDGES if edge.figure == figure and edge.last == last)
-    edge = dataclasses.replace(edge, **changes)
-    ports = bench.subckt_ports(settings.netlist.read_text(), edge.cell, settings.netlist)
-    delay = bench.run_edge(settings, thresholds, edge, ports, environment,
-                           step or bench.MAX_STEP)
-    print(f"bench {edge.stem}, step {(step or bench.MAX_STEP) * 1e12:g} ps: "
-          f"{delay * 1e12:.3f} ps", flush=True)
-    return delay
+def test_wrong_start_state_fails(extracted, tmp_path, monkeypatch):
+    edges = tuple(dataclasses.replace(edge, cn=0) if edge.stem == "y_rise_a_last" else edge
+                  for edge in bench.EDGES)
+    monkeypatch.setattr(bench, "EDGES", edges)
+    with pytest.raises(spice.SpiceError, match="y_rise_a_last output before the edge is 1.2"):
+        delays(extracted / "cells.spice", tmp_path)
 
 
-def test_wrong_start_state_fails(bench, kit, extracted, tmp_path):
-    with pytest.raises(bench.BenchError, match="y before the edge is 1.2") as error:
-        edge_delay(bench, kit, extracted, tmp_path, "y_rise", "A", cn=0)
-    print(error.value)
-    assert str(tmp_path / "y_rise_a_last.sp") in str(error.value)
-
-
-def test_halved_step_moves_the_delay_under_one_percent(bench, kit, extracted, tmp_path):
-    coarse = edge_delay(bench, kit, extracted, tmp_path / "coarse", "y_fall", "B")
-    fine = edge_delay(bench, kit, extracted, tmp_path / "fine", "y_fall", "B",
-                      bench.MAX_STEP / 2)
-    assert abs(coarse - fine) < 0.01 * fine
+def test_halved_step_moves_no_delay_by_one_percent(extracted, tmp_path):
+    plan = bench.steps(kitlib.thresholds(kitlib.path(CORNER)))
+    chosen = delays(extracted / "cells.spice", tmp_path / "chosen", plan)
+    halved = delays(extracted / "cells.spice", tmp_path / "halved", plan.halved())
+    for stem, delay in chosen.items():
+        print(f"{stem}: {delay * 1e12:.3f} ps at {plan.fine * 1e12:g} ps, "
+              f"{halved[stem] * 1e12:.3f} ps at half")
+        assert abs(delay - halved[stem]) < 0.01 * halved[stem]
 
 
 INDEPENDENT = """independent Y rise of whf_celem2_1, A last
@@ -268,22 +248,24 @@ cout out 0 1f
 """
 
 
-def test_bench_agrees_with_an_independent_deck(bench, kit, extracted, tmp_path):
+def test_bench_agrees_with_an_independent_deck(extracted, tmp_path):
     netlist = extracted / "whf_celem2_1.spice"
     assert re.search(r"(?m)^\.subckt whf_celem2_1 A B Y VDD VSS$", netlist.read_text())
-    delay = edge_delay(bench, kit, extracted, tmp_path / "bench", "y_rise", "A")
+    delay = delays(extracted / "cells.spice", tmp_path / "bench")["y_rise_a_last"]
 
     # Reach the held state through the inputs, with no initial condition
-    models = kit_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
-    deck = tmp_path / "independent.sp"
+    setup = spice.own_setup(spice.corner(CORNER, ROOT / spice.LIMITS), tmp_path / "plain")
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+    deck = tmp_path / "plain" / "independent.sp"
     deck.write_text(INDEPENDENT.format(models=models, netlist=netlist))
-    completed = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=kit[1],
-                               capture_output=True, text=True, timeout=120)
+    completed = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                               env=setup.environment, capture_output=True, text=True)
     log = completed.stdout + completed.stderr
     assert completed.returncode == 0, log
     held = float(re.search(r"(?m)^out_held\s*=\s*(\S+)", log).group(1))
     reference = float(re.search(r"(?m)^tpd\s*=\s*(\S+)", log).group(1))
-    print(f"independent deck: Y {held:.3f} V before A rises, delay {reference * 1e12:.3f} ps")
+    print(f"independent deck: Y {held:.3f} V before A rises, delay {reference * 1e12:.3f} ps; "
+          f"bench {delay * 1e12:.3f} ps")
 
     # Allow 5 %, since the two decks reach the held state differently; a swap of rise
     # and fall would move the delay by 15 % or more, and a factor of 2 by far more
@@ -302,8 +284,8 @@ def test_help_runs_nothing(tmp_path):
     run_folder = tmp_path / "run"
     run_folder.mkdir()
     environment = dict(os.environ, PATH=f"{tools}{os.pathsep}{os.environ['PATH']}",
-                       SIGNOFF_DIR=str(run_folder))
-    completed = subprocess.run([sys.executable, str(BENCH), "--help"], env=environment,
+                       SIGNOFF_DIR=str(run_folder), PYTHONPATH=str(ROOT))
+    completed = subprocess.run([sys.executable, str(SCRIPT), "--help"], env=environment,
                                cwd=tmp_path, capture_output=True, text=True, timeout=60)
     print(completed.stdout)
     assert completed.returncode == 0, completed.stderr

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from whichfirst import cdl, spice
+
 REPO = Path(__file__).resolve().parents[1]
 RUNNER = REPO / "benches" / "celem2_static" / "run.py"
 CDL_PATH = Path("cells") / "whf_celem2_1" / "whf_celem2_1.cdl"
@@ -27,13 +29,17 @@ def runner():
 
 @pytest.fixture(scope="module")
 def typical(runner):
-    return runner.pick_corners(["tt"])[0]
+    return spice.corner("tt", REPO / spice.LIMITS)
+
+
+def state(runner, key):
+    return next(state for state in runner.cell_states() if state.key == key)
 
 
 def currents_with(runner, worst, others=NANO, held_state=None):
     """Six state currents, all at others except one held state at worst."""
-    held_state = held_state or runner.State(1, 0, 1)
-    return {state: worst if state == held_state else others for state in runner.STATES}
+    held_state = held_state or state(runner, "a1b0cn1")
+    return {each: worst if each == held_state else others for each in runner.cell_states()}
 
 
 def write(path, text):
@@ -63,8 +69,8 @@ def test_absolute_limit_at_and_under(runner):
 
 @pytest.mark.parametrize("order", [(3 * NANO, 5 * NANO), (5 * NANO, 3 * NANO)])
 def test_worst_held_state_in_both_orders(runner, order):
-    first, second = runner.State(1, 0, 0), runner.State(0, 1, 1)
-    currents = {state: NANO for state in runner.STATES}
+    first, second = state(runner, "a1b0cn0"), state(runner, "a0b1cn1")
+    currents = {each: NANO for each in runner.cell_states()}
     currents[first], currents[second] = order
     verdict = runner.judge(currents)
     assert verdict.worst == 5 * NANO
@@ -72,10 +78,10 @@ def test_worst_held_state_in_both_orders(runner, order):
 
 
 def test_agreeing_state_is_never_the_worst_held(runner):
-    currents = {state: NANO for state in runner.STATES}
-    currents[runner.State(0, 0, 1)] = 50 * NANO
+    currents = {each: NANO for each in runner.cell_states()}
+    currents[state(runner, "a0b0cn1")] = 50 * NANO
     verdict = runner.judge(currents)
-    assert verdict.worst_state.held
+    assert runner.held(verdict.worst_state)
     assert verdict.worst == NANO
 
 
@@ -90,68 +96,37 @@ def test_no_currents_raises(runner):
         runner.judge({})
 
 
-# Output parsing
-
-def test_results_parse(runner, tmp_path):
-    path = write(tmp_path / "out.txt", "idd_a0b1cn0 = 1.9325196e-10\ncn_a0b1cn0 = 6.79e-07\n")
-    values = runner.parse_results(path, ["idd_a0b1cn0", "cn_a0b1cn0"])
-    assert values == {"idd_a0b1cn0": 1.9325196e-10, "cn_a0b1cn0": 6.79e-07}
-
-
-@pytest.mark.parametrize("text, message", [
-    ("idd_a0b1cn0 = 1.9e-10\nError: no such vector cn_a0b1cn0\n", "not 'name = value'"),
-    ("idd_a0b1cn0 = 1.9e-1O\n", "not a number"),
-    ("idd_a0b1cn0 = nan\n", "not finite"),
-    ("idd_a0b1cn0 = 1.9e-10\n", "missing cn_a0b1cn0"),
-    ("idd_a0b1cn0 = 1e-10\nidd_a0b1cn0 = 2e-10\ncn_a0b1cn0 = 0\n", "given twice"),
-    ("", "missing idd_a0b1cn0"),
-])
-def test_garbled_results_raise(runner, tmp_path, text, message):
-    path = write(tmp_path / "out.txt", text)
-    with pytest.raises(ValueError, match=message):
-        runner.parse_results(path, ["idd_a0b1cn0", "cn_a0b1cn0"])
-
-
-def test_missing_results_file_raises(runner, tmp_path):
-    with pytest.raises(FileNotFoundError, match="output missing"):
-        runner.parse_results(tmp_path / "absent.txt", ["idd_a0b1cn0"])
-
-
-@pytest.mark.parametrize("line", ["Error: unknown subckt: x_a0b0cn1 whf_celem2_1",
-                                  "Warning: singular matrix:  check node x_a0b0cn1.nm",
-                                  "doAnalyses: TRAN:  Timestep too small; simulation aborted"])
-def test_ngspice_error_in_log_raises(runner, line):
-    with pytest.raises(RuntimeError):
-        runner.check_log(f"Circuit: test\n{line}\nNote: done\n", "test.log")
-
+# Stored state
 
 def test_state_that_did_not_hold_raises(runner):
-    held = runner.State(0, 1, 0)
+    held = state(runner, "a0b1cn0")
     runner.check_stored(held, 0.01, 1.2, "test")
     with pytest.raises(RuntimeError, match="did not hold"):
         runner.check_stored(held, 0.61, 1.2, "test")
     with pytest.raises(RuntimeError, match="did not hold"):
-        runner.check_stored(runner.State(1, 1, 0), 1.19, 1.2, "test")
+        runner.check_stored(state(runner, "a1b1cn0"), 1.19, 1.2, "test")
 
 
 # Netlists
 
-def test_schematic_devices_become_calls(runner):
-    text = runner.prepare_netlist(REPO / CDL_PATH)
+def test_schematic_devices_become_calls(runner, tmp_path):
+    path, _ = runner.prepare_netlist(REPO / CDL_PATH, tmp_path)
+    text = path.read_text()
     assert "XMPFS PF B VSS VDD sg13_lv_pmos" in text
     assert "\nM" not in text
 
 
-def test_wrong_port_order_raises(runner, tmp_path):
+@pytest.mark.parametrize("name", ["swapped.cdl", "swapped.spice"])
+def test_wrong_port_order_raises(runner, tmp_path, name):
     text = (REPO / CDL_PATH).read_text().replace(".SUBCKT whf_celem2_1 A B Y VDD VSS",
                                                  ".SUBCKT whf_celem2_1 B A Y VDD VSS")
-    with pytest.raises(ValueError, match="ports B A Y VDD VSS"):
-        runner.prepare_netlist(write(tmp_path / "swapped.cdl", text))
+    with pytest.raises(spice.SpiceError, match="ports B A Y VDD VSS"):
+        runner.prepare_netlist(write(tmp_path / name, text), tmp_path / "run")
 
 
 def test_hand_levels_name_every_schematic_net(runner):
-    devices = runner.cdl_devices((REPO / CDL_PATH).read_text())
-    nets = {node for device in devices.values() for node in device["nodes"]}
+    devices = cdl.read(REPO / CDL_PATH, "whf_celem2_1", REPO / cdl.TEMPLATE)["devices"]
+    nets = {device[terminal] for device in devices.values() for terminal in "dgsb"}
     print(f"{len(nets)} nets: {' '.join(sorted(nets))}")
     assert set(runner.HAND_LEVELS) == nets
     assert {"KPA", "KPB", "KNA", "KNB"} <= nets
@@ -159,7 +134,7 @@ def test_hand_levels_name_every_schematic_net(runner):
 
 def test_missing_netlist_raises(runner, tmp_path):
     with pytest.raises(FileNotFoundError, match="netlist missing"):
-        runner.prepare_netlist(tmp_path / "absent.spice")
+        runner.prepare_netlist(tmp_path / "absent.spice", tmp_path)
 
 
 # Command line
@@ -175,7 +150,7 @@ def test_help_runs_nothing(tmp_path):
     mark = tmp_path / "ngspice_ran"
     (tools / "ngspice").write_text(f"#!/bin/sh\ntouch {mark}\nexit 1\n")
     (tools / "ngspice").chmod(0o755)
-    environ = dict(os.environ, PATH=f"{tools}{os.pathsep}{os.environ['PATH']}")
+    environ = dict(os.environ, PATH=f"{tools}{os.pathsep}{os.environ['PATH']}", PYTHONPATH=str(REPO))
 
     # Ask for help with and without the fault entry's options, and on the schematic
     for options in ([], ["--schematic"], ["--netlist", str(REPO / CDL_PATH), "--corner", "tt",
@@ -212,14 +187,14 @@ def test_uncut_feedback_fails_and_clean_schematic_passes(runner, typical, tmp_pa
 
     assert not faulty.verdict.passed
     assert faulty.verdict.worst > 10e-6
-    assert faulty.verdict.worst_state in (runner.State(1, 0, 1), runner.State(0, 1, 0))
+    assert faulty.verdict.worst_state.key in ("a1b0cn1", "a0b1cn0")
     assert clean.verdict.passed
     assert clean.verdict.worst < runner.RATIO_LIMIT * clean.verdict.median
 
 
 def test_hand_sum_matches_schematic_run(runner, typical, tmp_path):
     (clean,), _ = runner.study(REPO / CDL_PATH, [typical], tmp_path)
-    simulated = clean.currents[runner.HAND_STATE]
+    simulated = clean.currents[runner.hand_state()]
     hand, parts = runner.hand_current(REPO / CDL_PATH, typical, tmp_path)
     assert "MPB" in parts and "MPFS" in parts
     assert hand == pytest.approx(sum(parts.values()))

@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-MODULES = ["template", "devices", "layout", "lef", "cdl", "kitlvs", "recipe"]
+MODULES = ["template", "devices", "layout", "lef", "cdl", "kitlvs", "recipe", "budget"]
 
 
 @pytest.mark.parametrize("module", MODULES)

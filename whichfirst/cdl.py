@@ -45,7 +45,15 @@ def joined_lines(text):
 
 
 def subckt(path, cell):
-    """Ports and body lines of one .SUBCKT, continuation lines joined."""
+    """Ports and body lines of one .SUBCKT, which must end, continuation lines joined."""
+    ports, body, ended = subckt_lines(path, cell)
+    if not ended:
+        raise CdlError(f"{cell}: {path} has no .ENDS after .SUBCKT {cell}")
+    return ports, body
+
+
+def subckt_lines(path, cell):
+    """Ports and body lines of one .SUBCKT, and whether its .ENDS was found."""
     path = Path(path)
     if not path.is_file():
         raise CdlError(f"{cell}: no schematic at {path}")
@@ -53,21 +61,24 @@ def subckt(path, cell):
         text = path.read_text(encoding="utf-8")
     except (OSError, UnicodeDecodeError) as error:
         raise CdlError(f"{cell}: cannot read schematic {path}: {error}") from None
-    ports, body, inside = None, [], False
+    ports, body, inside, ended = None, [], False, False
     for line in joined_lines(text):
         words = line.split()
         if not words:
             continue
         head = words[0].upper()
+        if head == ".SUBCKT" and inside:
+            break
         if head == ".SUBCKT" and len(words) > 1 and words[1] == cell:
             ports, inside = words[2:], True
         elif head == ".ENDS" and inside:
+            ended = True
             break
         elif inside:
             body.append(line)
     if ports is None:
         raise CdlError(f"{cell}: {path} has no .SUBCKT {cell}")
-    return ports, body
+    return ports, body, ended
 
 
 def pin_info(body):
@@ -97,7 +108,7 @@ def kit_models(template_path=TEMPLATE):
 def read(path, cell, template_path=TEMPLATE):
     """Ports, pin directions and MOS devices of one .SUBCKT, each device checked against the kit."""
     models = kit_models(template_path)
-    ports, body = subckt(path, cell)
+    ports, body, ended = subckt_lines(path, cell)
     devices = {}
     for line in body:
         words = line.split()
@@ -109,6 +120,8 @@ def read(path, cell, template_path=TEMPLATE):
             raise CdlError(f"{cell}: {path} has a line this reader does not take: {line.strip()}")
     if not devices:
         raise CdlError(f"{cell}: {path} has no devices")
+    if not ended:
+        raise CdlError(f"{cell}: {path} has no .ENDS after .SUBCKT {cell}")
     return {"ports": ports, "directions": pin_info(body), "devices": devices}
 
 

@@ -1,80 +1,49 @@
 #!/usr/bin/env python3
-"""whf_celem2_1 node strike runner"""
+# whf_celem2_1 node strike study
 
 import argparse
 import hashlib
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from benches.celem2_strike import strike
+from whichfirst import spice
+
 ROOT = Path(__file__).resolve().parents[2]
-BENCH = Path(__file__).resolve().parent
-TEMPLATE = BENCH / "strike.sp"
-CDL = ROOT / "cells" / "whf_celem2_1" / "whf_celem2_1.cdl"
-ALWAYS_ON_CDL = BENCH / "always_on_keeper.cdl"
+BENCH = "celem2_strike_study"
+CELL = strike.CELL
+CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
+ALWAYS_ON_CDL = Path(__file__).resolve().parent / "always_on_keeper.cdl"
 RUN_FOLDER = ROOT / "build" / "celem2_strike"
 ALWAYS_ON_FOLDER = "always_on_keeper"
 REPORT = ROOT / "reports" / "upset" / "celem2_node_strike.md"
-KIT = "ihp-sg13g2"
+CORNER = "tt"
 
-VDD = 1.2
-T_STRIKE = 1e-9
-T_CHECK = T_STRIKE + 5e-9
-T_STOP = 7e-9
-T_SETTLE_CHECK = T_STRIKE - 10e-12
-TAU_RISE = 5e-12
-TAU_FALL = 50e-12
-Q_LIMIT = 500e-15
+Q_LIMIT = strike.Q_LIMIT
+T_STRIKE = strike.T_STRIKE
+T_CHECK = strike.T_CHECK
+TAU_RISE = spice.STRIKE_RISE
+TAU_FALL = spice.STRIKE_FALL
+CHARGE_TOLERANCE = strike.CHARGE_TOLERANCE
 GLITCH_RESOLUTION = 1e-15
 CRITICAL_RESOLUTION = 0.5e-15
 JOBS = 3
-CHARGE_TOLERANCE = 0.005
 LOAD = "5 fF"
-WAVE_NAME = "strike_wave.txt"
-COLUMNS = ("time", "v(y)", "v(x1.cn)", "v(x1.cnb)")
+NODES = strike.NODES
+DESIGNS = {"conditional": CDL, "always-on": ALWAYS_ON_CDL}
 
 
-@dataclass(frozen=True)
-class State:
-    a: int
-    b: int
-    cn: int
-
-    @property
-    def start(self):
-        """Agreeing inputs that set CN before one input moves."""
-        return (1 - self.cn, 1 - self.cn)
-
-    @property
-    def agreeing(self):
-        return self.a == self.b
-
-    @property
-    def label(self):
-        return f"A={self.a} B={self.b} CN={self.cn}"
-
-
-STATES = (
-    State(1, 1, 0),
-    State(0, 0, 1),
-    State(1, 0, 0),
-    State(1, 0, 1),
-    State(0, 1, 0),
-    State(0, 1, 1),
-)
-NODES = ("CN", "CNB", "Y")
+def agreeing(state):
+    return state["A"] == state["B"]
 
 
 @dataclass
 class Result:
-    state: State
+    state: spice.State
     node: str
     charge: float
     injected: float
@@ -85,237 +54,44 @@ class Result:
     seconds: float
 
 
-# Waveform checks
+# Searches
 
-def check_wave(time_points, values, name="waveform"):
-    if len(time_points) < 2 or len(time_points) != len(values):
-        raise ValueError(f"{name}: {len(time_points)} time points against "
-                         f"{len(values)} values, need two or more of each")
-    for t, v in zip(time_points, values):
-        if not (math.isfinite(t) and math.isfinite(v)):
-            raise ValueError(f"{name}: non-finite sample at t={t}")
-    for earlier, later in zip(time_points, time_points[1:]):
-        if later <= earlier:
-            raise ValueError(f"{name}: time does not increase at t={later}")
+class Search:
+    """One state and node of one design in its own ngspice session, its charge a parameter."""
 
+    def __init__(self, design, state, node, folder, corner):
+        self.design, self.state, self.node = design, state, node
+        self.case = strike.Case("1", state, node, "q")
+        self.folder = Path(folder) / f"{design}_{state.key}_{node.lower()}"
+        self.setup = spice.own_setup(corner, self.folder)
+        netlist = self.folder / f"{CELL}.spice"
+        netlist.write_text(spice.schematic(CELL, DESIGNS[design]))
+        positive = self.case.sign() > 0
+        body = [".param q=0", f"VDD vdd 0 {corner.vdd:g}",
+                *strike.case_lines(self.case, spice.cell_ports(CELL, ROOT / spice.CONFIG),
+                                   corner.vdd),
+                spice.measure_peak("peak", f"VS{self.case.tag}", 0, strike.T_STOP, positive)]
+        text = spice.deck(f"{CELL} {design}, {state.label}, strike on {node}", self.setup,
+                          [netlist], body, strike.STEPS, strike.T_STOP)
+        self.session = spice.Session(self.folder, self.setup, text, "strike", BENCH, strike.STEPS,
+                                     strike.T_STOP)
+        self.runs = []
 
-def level_at(time_points, values, t, name="waveform"):
-    check_wave(time_points, values, name)
-    if t < time_points[0] or t > time_points[-1]:
-        raise ValueError(f"{name}: t={t} outside {time_points[0]}..{time_points[-1]}")
-    for i in range(1, len(time_points)):
-        if time_points[i] >= t:
-            t0, t1 = time_points[i - 1], time_points[i]
-            v0, v1 = values[i - 1], values[i]
-            return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
-    return values[-1]
+    def close(self):
+        self.session.close()
 
-
-def is_upset(time_points, values, expect_high, t_check, vdd=VDD, name="waveform"):
-    level = level_at(time_points, values, t_check, name)
-    return level < vdd / 2 if expect_high else level > vdd / 2
-
-
-def glitch_width(time_points, values, expect_high, t_from, t_to, vdd=VDD,
-                 name="waveform"):
-    """Span from the first wrong crossing to the last return, 0 if none, inf if no return."""
-    check_wave(time_points, values, name)
-    if not time_points[0] <= t_from < t_to <= time_points[-1]:
-        raise ValueError(f"{name}: window {t_from}..{t_to} outside "
-                         f"{time_points[0]}..{time_points[-1]}")
-    half = vdd / 2
-
-    def wrong(v):
-        return v < half if expect_high else v > half
-
-    # Clip the window with interpolated end points
-    inside = [(t, v) for t, v in zip(time_points, values) if t_from < t < t_to]
-    points = ([(t_from, level_at(time_points, values, t_from, name))] + inside
-              + [(t_to, level_at(time_points, values, t_to, name))])
-    if wrong(points[0][1]):
-        raise ValueError(f"{name}: already on the wrong side of {half} V at {t_from}")
-
-    first_wrong = None
-    last_return = None
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if wrong(v0) == wrong(v1):
-            continue
-        crossing = t0 + (half - v0) * (t1 - t0) / (v1 - v0)
-        if wrong(v1):
-            if first_wrong is None:
-                first_wrong = crossing
-        else:
-            last_return = crossing
-
-    if first_wrong is None:
-        return 0.0
-    if wrong(points[-1][1]):
-        return math.inf
-    return last_return - first_wrong
-
-
-# Files
-
-def read_wave(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path}: waveform file missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or tuple(lines[0]) != COLUMNS:
-        raise ValueError(f"{path}: header is not {' '.join(COLUMNS)}")
-    columns = [[] for _ in COLUMNS]
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(COLUMNS):
-            raise ValueError(f"{path}: line {number} has {len(fields)} fields")
-        try:
-            for column, field in zip(columns, fields):
-                column.append(float(field))
-        except ValueError:
-            raise ValueError(f"{path}: line {number} is not numeric") from None
-    # Drop repeated time points that ngspice writes at breakpoints
-    time_points, rest = [], [[] for _ in COLUMNS[1:]]
-    for i, t in enumerate(columns[0]):
-        if time_points and t <= time_points[-1]:
-            continue
-        time_points.append(t)
-        for target, source in zip(rest, columns[1:]):
-            target.append(source[i])
-    wave = dict(zip(COLUMNS, [time_points] + rest))
-    check_wave(wave["time"], wave["v(y)"], str(path))
-    if abs(wave["time"][-1] - T_STOP) > 1e-12:
-        raise ValueError(f"{path}: ends at {wave['time'][-1]} s, expected {T_STOP} s")
-    return wave
-
-
-def parse_measures(log_text, names, source):
-    values = {}
-    for name in names:
-        match = re.search(rf"^{name}\s*=\s*(\S+)", log_text, re.MULTILINE)
-        if not match:
-            raise ValueError(f"{source}: measurement {name} missing")
-        values[name] = float(match.group(1))
-    return values
-
-
-def convert_cdl(text, source=CDL):
-    """Prefix M instances with X because the kit's MOS models are subcircuits."""
-    if not re.search(r"^\.SUBCKT\s+whf_celem2_1\b", text, re.MULTILINE | re.IGNORECASE):
-        raise ValueError(f"{source}: no .SUBCKT whf_celem2_1")
-    lines, count = [], 0
-    for line in text.splitlines():
-        if re.match(r"M\S+\s", line, re.IGNORECASE):
-            line = "X" + line
-            count += 1
-        lines.append(line)
-    if count == 0:
-        raise ValueError(f"{source}: no MOS instances")
-    return "\n".join(lines) + "\n"
-
-
-def set_params(template, values):
-    text = template
-    for name, value in values.items():
-        pattern = rf"^\.param {name}=\S+$"
-        text, count = re.subn(pattern, f".param {name}={value}", text, flags=re.MULTILINE)
-        if count != 1:
-            raise ValueError(f"{TEMPLATE}: .param {name} found {count} times")
-    return text
-
-
-# Simulation
-
-def kit_environment():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise RuntimeError("PDK_ROOT is not set")
-    spiceinit = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    models = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
-    for path in (spiceinit, models):
-        if not path.is_file():
-            raise FileNotFoundError(f"{path}: kit file missing")
-    environment = dict(os.environ, PDK=KIT, PDK_ROOT=pdk_root, OMP_NUM_THREADS="1")
-    return spiceinit, environment
-
-
-def prepare_run_folder(cdl=None, folder=None):
-    cdl = cdl or CDL
-    folder = folder or RUN_FOLDER
-    spiceinit, environment = kit_environment()
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    data = cdl.read_bytes()
-    (folder / "whf_celem2_1.cir").write_text(convert_cdl(data.decode(), cdl))
-    return environment, hashlib.sha256(data).hexdigest()
-
-
-def case_name(state, node, charge):
-    return f"a{state.a}b{state.b}cn{state.cn}_{node.lower()}_{charge * 1e15:.3f}fC"
-
-
-def node_level(state, node):
-    return state.cn if node == "CN" else 1 - state.cn
-
-
-def run_case(state, node, charge, environment, template, folder=None):
-    folder = folder or RUN_FOLDER
-    name = case_name(state, node, charge)
-    start_a, start_b = state.start
-    params = {
-        "vdd": VDD,
-        "a0": VDD * start_a, "b0": VDD * start_b,
-        "a1": VDD * state.a, "b1": VDD * state.b,
-        "tstrike": T_STRIKE, "taurise": TAU_RISE, "taufall": TAU_FALL,
-    }
-    for struck in NODES:
-        key = struck.lower()
-        params[f"q{key}"] = charge if struck == node else 0
-        params[f"p{key}"] = 1 if node_level(state, struck) == 0 else -1
-
-    # Write the case deck
-    deck = set_params(template, params)
-    if deck.count(WAVE_NAME) != 1:
-        raise ValueError(f"{TEMPLATE}: expected one wrdata to {WAVE_NAME}")
-    wave_path = folder / f"{name}.txt"
-    wave_path.unlink(missing_ok=True)
-    deck = deck.replace(WAVE_NAME, wave_path.name)
-    deck_path = folder / f"{name}.sp"
-    deck_path.write_text(deck)
-
-    # Run ngspice
-    started = time.perf_counter()
-    completed = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                               env=environment, capture_output=True, text=True)
-    seconds = time.perf_counter() - started
-    log_path = folder / f"{name}.log"
-    log_text = completed.stdout + completed.stderr
-    log_path.write_text(log_text)
-    if completed.returncode != 0 or re.search(r"^\s*error", log_text, re.MULTILINE | re.IGNORECASE):
-        raise RuntimeError(f"ngspice failed on {deck_path}, see {log_path}")
-
-    # Check the injected charge
-    key = node.lower()
-    measures = parse_measures(log_text, [f"q{key}_integ", "icn_peak", "icn_low"], log_path)
-    injected = measures[f"q{key}_integ"]
-    expected = params[f"p{key}"] * charge
-    if abs(injected - expected) > CHARGE_TOLERANCE * abs(expected) + 1e-18:
-        raise RuntimeError(f"{log_path}: injected {injected:.4g} C, expected {expected:.4g} C")
-
-    # Check the stored state before the strike
-    wave = read_wave(wave_path)
-    times, output, cn = wave["time"], wave["v(y)"], wave["v(x1.cn)"]
-    expect_high = state.cn == 0
-    if is_upset(times, output, expect_high, T_SETTLE_CHECK, name=str(wave_path)):
-        raise RuntimeError(f"{wave_path}: Y not at {1 - state.cn} before the strike")
-    if (level_at(times, cn, T_SETTLE_CHECK) > VDD / 2) != bool(state.cn):
-        raise RuntimeError(f"{wave_path}: CN not at {state.cn} before the strike")
-
-    return Result(
-        state=state, node=node, charge=charge, injected=injected,
-        upset=is_upset(times, output, expect_high, T_CHECK, name=str(wave_path)),
-        width=glitch_width(times, output, expect_high, T_STRIKE, T_CHECK, name=str(wave_path)),
-        final_cn=cn[-1], seconds=seconds,
-        peak_current=max(abs(measures["icn_peak"]), abs(measures["icn_low"])),
-    )
+    def run(self, charge):
+        name = f"{charge * 1e15:.3f}fC"
+        result = self.session.run(name, {"q": charge}, [f"q_{self.case.tag}", "peak"],
+                                  wave=strike.waves(self.case))
+        outcome = strike.judge(self.case, charge, result.values, result.wave,
+                               self.setup.corner.vdd, self.session.deck)
+        found = Result(state=self.state, node=self.node, charge=charge,
+                       injected=outcome.injected, upset=outcome.upset, width=outcome.width,
+                       final_cn=outcome.final_cn, peak_current=abs(result.values["peak"]),
+                       seconds=result.seconds)
+        self.runs.append(found)
+        return found
 
 
 def glitches(result):
@@ -351,23 +127,38 @@ def bisect_charge(hits, steps, name, limit=Q_LIMIT):
     return low, high
 
 
-def search_charge(state, node, test, resolution, environment, template, folder=None,
-                  known=None, design="conditional"):
-    """Bracket of the least charge on node that meets test, and the runs it took."""
-    runs = []
+def search_charge(search, test, resolution, known=None):
+    """Bracket of the least charge that meets test, and the runs it took."""
+    first = len(search.runs)
 
     # Take a case that already ran instead of running it again
     def hits(charge):
-        if known is not None and (known.state, known.node, known.charge) == (state, node, charge):
+        if known is not None and known.charge == charge:
             return test(known)
-        result = run_case(state, node, charge, environment, template, folder)
-        runs.append(result)
-        print(f"  {design} {state.label} {node} {charge * 1e15:8.3f} fC "
+        result = search.run(charge)
+        print(f"  {search.design} {search.state.label} {search.node} {charge * 1e15:8.3f} fC "
               f"{'hit' if test(result) else 'clear'} ({result.seconds:.1f} s)", flush=True)
         return test(result)
 
-    name = f"{design} {state.label} {node}"
-    return bisect_charge(hits, bisection_steps(resolution), name), runs
+    name = f"{search.design} {search.state.label} {search.node}"
+    bracket = bisect_charge(hits, bisection_steps(resolution), name)
+    return bracket, search.runs[first:]
+
+
+def study_task(design, state, node, folder, corner):
+    """The 500 fC case of one state and node, then the search that the case calls for."""
+    search = Search(design, state, node, folder, corner)
+    try:
+        at_limit = search.run(Q_LIMIT) if design == "conditional" else None
+        if agreeing(state) and node == "CN":
+            return at_limit, ("glitch", search_charge(search, glitches, GLITCH_RESOLUTION,
+                                                      at_limit))
+        if not agreeing(state) and node in ("CN", "CNB"):
+            return at_limit, (design, search_charge(search, flips, CRITICAL_RESOLUTION,
+                                                    at_limit))
+        return at_limit, None
+    finally:
+        search.close()
 
 
 def run_all(tasks, jobs):
@@ -400,13 +191,11 @@ def describe_charge(bracket):
     return f"{bracket[1] * 1e15:.1f}"
 
 
-def write_report(results, searches, critical, hashes, jobs=JOBS):
-    review = next(r for r in results
-                  if r.node == "CN" and r.state == State(1, 1, 0))
-    review_mirror = next(r for r in results
-                         if r.node == "CN" and r.state == State(0, 0, 1))
-    agreeing_upsets = [r for r in results if r.state.agreeing and r.upset]
-    held_upsets = [r for r in results if not r.state.agreeing and r.upset]
+def write_report(results, searches, critical, hashes, corner, jobs=JOBS):
+    review = next(r for r in results if r.node == "CN" and r.state.key == "a1b1cn0")
+    review_mirror = next(r for r in results if r.node == "CN" and r.state.key == "a0b0cn1")
+    agreeing_upsets = [r for r in results if agreeing(r.state) and r.upset]
+    held_upsets = [r for r in results if not agreeing(r.state) and r.upset]
     amplitude = Q_LIMIT / (TAU_FALL - TAU_RISE)
     peak = review.peak_current
     critical_steps = bisection_steps(CRITICAL_RESOLUTION)
@@ -436,13 +225,14 @@ def write_report(results, searches, critical, hashes, jobs=JOBS):
         "$PYTHON_EXE benches/celem2_strike/run.py",
         "```",
         "",
-        "The runner writes one deck for each case from benches/celem2_strike/strike.sp into "
-        f"build/celem2_strike/, and for the previous cell into build/celem2_strike/"
-        f"{ALWAYS_ON_FOLDER}/, and runs ngspice there, up to {jobs} processes at a time with "
-        "one thread each. "
-        "Each deck, log and waveform stays in its folder, so you can rerun a case by hand "
-        "with `PDK=ihp-sg13g2 ngspice -b <case>.sp` from that folder. The runner prints the "
-        "wall time of each run on the console.",
+        "The runner builds its decks with the simulation module whichfirst.spice and the "
+        "strike fragments of benches/celem2_strike/strike.py. Each state and struck node of a "
+        "design gets its own folder under build/celem2_strike/, with one deck in which the "
+        "charge is a parameter, and one ngspice session that loads it once and runs the "
+        f"{Q_LIMIT * 1e15:.0f} fC case and the search of that state and node with alterparam. "
+        f"Up to {jobs} sessions run at a time, each with one thread. The deck and the session "
+        "log, which holds every command sent, stay in each folder with the waveform of every "
+        "run. The runner prints the ngspice core-seconds of each run on the console.",
         "",
         "| Item | Value |",
         "|---|---|",
@@ -450,14 +240,16 @@ def write_report(results, searches, critical, hashes, jobs=JOBS):
         f"SHA-256 {hashes['conditional'][:16]} |",
         f"| Previous cell | benches/celem2_strike/always_on_keeper.cdl, hand schematic, "
         f"SHA-256 {hashes['always-on'][:16]} |",
-        "| Models | cornerMOSlv.lib section mos_tt (PSP, OSDI), loaded through the kit's "
-        ".spiceinit |",
-        f"| Corner | tt, {VDD} V, 25 C |",
+        f"| Models | cornerMOSlv.lib section {corner.section} with the kit's OSDI models (PSP) |",
+        f"| Corner | {corner.process}, {corner.vdd:g} V, {corner.temp:g} C |",
         f"| Load on Y | {LOAD} |",
         f"| Pulse | double exponential, rise {TAU_RISE * 1e12:.0f} ps, "
         f"fall {TAU_FALL * 1e12:.0f} ps, at {T_STRIKE * 1e9:.0f} ns |",
         f"| Charge | {Q_LIMIT * 1e15:.0f} fC, simulated peak current {peak * 1e3:.2f} mA |",
-        "| Time step | at most 1 ps over the whole run |",
+        f"| Time step | at most {strike.STEPS.fine * 1e12:g} ps while the pulse lasts "
+        f"({T_STRIKE * 1e9:g} ns to "
+        f"{spice.strike_window(T_STRIKE)[1] * 1e9:g} ns), at most "
+        f"{strike.STEPS.coarse * 1e12:g} ps elsewhere |",
         f"| Upset | Y on the wrong side of VDD/2 at {(T_CHECK - T_STRIKE) * 1e9:.0f} ns "
         f"after the strike |",
         "| Glitch width | first crossing of VDD/2 toward the wrong rail to the last return |",
@@ -475,7 +267,7 @@ def write_report(results, searches, critical, hashes, jobs=JOBS):
         "|---|---|---|---|---|---|---|---|",
     ]
     for r in results:
-        lines.append(f"| {r.state.a} | {r.state.b} | {r.state.cn} | {r.node} | "
+        lines.append(f"| {r.state['A']} | {r.state['B']} | {r.state['CN']} | {r.node} | "
                      f"{r.injected * 1e15:+.1f} | {'yes' if r.upset else 'no'} | "
                      f"{describe_width(r)} | {r.final_cn:.3f} |")
 
@@ -494,13 +286,13 @@ def write_report(results, searches, critical, hashes, jobs=JOBS):
         "| A | B | CN before | Struck node | Conditional keeper (fC) | Always-on keeper (fC) |",
         "|---|---|---|---|---|---|",
     ]
-    for state in STATES:
+    for state in spice.states(CELL, ROOT / "cells"):
         for node in ("CN", "CNB"):
-            if state.agreeing:
+            if agreeing(state):
                 continue
             new, _ = critical[("conditional", state, node)]
             old, _ = critical[("always-on", state, node)]
-            lines.append(f"| {state.a} | {state.b} | {state.cn} | {node} | "
+            lines.append(f"| {state['A']} | {state['B']} | {state['CN']} | {node} | "
                          f"{describe_charge(new)} | {describe_charge(old)} |")
 
     lines += [
@@ -519,7 +311,7 @@ def write_report(results, searches, critical, hashes, jobs=JOBS):
             value = f"no glitch up to {Q_LIMIT * 1e15:.0f}"
         else:
             value = f"{bounds[0] * 1e15:.1f} to {bounds[1] * 1e15:.1f}"
-        lines.append(f"| {state.a} | {state.b} | {state.cn} | {value} | {len(runs)} |")
+        lines.append(f"| {state['A']} | {state['B']} | {state['CN']} | {value} | {len(runs)} |")
 
     lines += ["", "## The review's case", ""]
     lines.append(
@@ -552,14 +344,14 @@ def write_report(results, searches, critical, hashes, jobs=JOBS):
     if held_upsets:
         lines.append(
             f"With disagreeing inputs only the keeper holds CN, and {len(held_upsets)} of the "
-            f"{sum(not r.state.agreeing for r in results)} strikes in those states flip the "
+            f"{sum(not agreeing(r.state) for r in results)} strikes in those states flip the "
             f"output for good. In the latch the inputs disagree while a struck Q1 or Q3 has not "
             f"yet recovered, and after an adjacent pair upset that leaves the pre-latch wrong "
             f"until the next write. A strike on CN or CNB in that time flips Q if it exceeds "
             f"the critical charge above.")
     else:
         lines.append("No strike in a held state with disagreeing inputs flipped the output.")
-    keeper_strikes = [r for r in results if r.state.agreeing and r.node == "CNB"]
+    keeper_strikes = [r for r in results if agreeing(r.state) and r.node == "CNB"]
     keeper_glitches = [r for r in keeper_strikes if glitches(r)]
     lines.append("")
     if keeper_glitches:
@@ -582,7 +374,7 @@ def write_report(results, searches, critical, hashes, jobs=JOBS):
 
 def print_wall_times(run_seconds):
     run_seconds = sorted(run_seconds)
-    print(f"wall time of one ngspice run, model load included: "
+    print(f"ngspice core-seconds of one run, model load not included: "
           f"{run_seconds[len(run_seconds) // 2]:.1f} s median, "
           f"{run_seconds[0]:.1f} s to {run_seconds[-1]:.1f} s over {len(run_seconds)} runs",
           flush=True)
@@ -600,70 +392,53 @@ def main(argv=None):
         description=f"whf_celem2_1 node strike study on the schematic at tt. It strikes CN, "
                     f"CNB and Y in every state, finds the held-state critical charge on CN and "
                     f"CNB for this cell and for {ALWAYS_ON_CDL.relative_to(ROOT)}, runs one "
-                    f"deck a case in {RUN_FOLDER.relative_to(ROOT)} and writes "
-                    f"{REPORT.relative_to(ROOT)}.")
+                    f"ngspice session for each state and struck node in its own folder under "
+                    f"{RUN_FOLDER.relative_to(ROOT)} and writes {REPORT.relative_to(ROOT)}.")
     parser.add_argument("--jobs", type=positive_count, default=JOBS,
-                        help=f"ngspice processes at a time (default {JOBS})")
+                        help=f"ngspice sessions at a time (default {JOBS})")
     args = parser.parse_args(argv)
 
     started = time.perf_counter()
-    environment, netlist_hash = prepare_run_folder()
-    always_on_folder = RUN_FOLDER / ALWAYS_ON_FOLDER
-    _, always_on_hash = prepare_run_folder(ALWAYS_ON_CDL, always_on_folder)
-    template = TEMPLATE.read_text()
+    hashes = {design: hashlib.sha256(path.read_bytes()).hexdigest()
+              for design, path in DESIGNS.items()}
+    corner = spice.corner(CORNER, ROOT / spice.LIMITS)
+    states = spice.states(CELL, ROOT / "cells")
     print(f"run folder {RUN_FOLDER}", flush=True)
 
-    # Run every state and node at the limit
-    cases = [(state, node) for state in STATES for node in NODES]
-    results = run_all([lambda case=case: run_case(*case, Q_LIMIT, environment, template)
-                       for case in cases], args.jobs)
+    # Run every state and node at the limit, each with the search that its case calls for
+    keys = [("conditional", state, node) for state in states for node in NODES]
+    keys += [("always-on", state, node) for state in states if not agreeing(state)
+             for node in ("CN", "CNB")]
+    done = run_all([lambda key=key: study_task(*key, RUN_FOLDER, corner) for key in keys],
+                   args.jobs)
+    results = [at_limit for at_limit, _ in done if at_limit is not None]
     for result in results:
         print(f"{result.state.label:16s} {result.node:4s} "
               f"upset={'yes' if result.upset else 'no '} "
               f"glitch={describe_width(result):14s} final CN={result.final_cn:.3f} V "
-              f"({result.seconds:.1f} s)", flush=True)
-
-    # Search the least glitching charge on CN and the held-state critical charges
-    tasks, keys = [], []
-    for state in STATES:
-        if state.agreeing:
-            at_limit = next(r for r in results if r.state == state and r.node == "CN")
-            keys.append(("glitch", state, "CN"))
-            tasks.append(lambda state=state, known=at_limit: search_charge(
-                state, "CN", glitches, GLITCH_RESOLUTION, environment, template,
-                known=known))
-            continue
-        for node in ("CN", "CNB"):
-            at_limit = next(r for r in results if r.state == state and r.node == node)
-            keys.append(("conditional", state, node))
-            tasks.append(lambda state=state, node=node, known=at_limit: search_charge(
-                state, node, flips, CRITICAL_RESOLUTION, environment, template, known=known))
-            keys.append(("always-on", state, node))
-            tasks.append(lambda state=state, node=node: search_charge(
-                state, node, flips, CRITICAL_RESOLUTION, environment, template,
-                folder=always_on_folder, design="always-on"))
-    found = dict(zip(keys, run_all(tasks, args.jobs)))
-    searches = {state: found[(kind, state, node)] for kind, state, node in keys
-                if kind == "glitch"}
-    critical = {key: value for key, value in found.items() if key[0] != "glitch"}
+              f"({result.seconds:.2f} s)", flush=True)
+    searches, critical = {}, {}
+    for (design, state, node), (_, search) in zip(keys, done):
+        if search and search[0] == "glitch":
+            searches[state] = search[1]
+        elif search:
+            critical[(design, state, node)] = search[1]
 
     # Refuse a report if a schematic changed during the runs
-    for path, digest in ((CDL, netlist_hash), (ALWAYS_ON_CDL, always_on_hash)):
-        if hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+    for design, path in DESIGNS.items():
+        if hashlib.sha256(path.read_bytes()).hexdigest() != hashes[design]:
             raise RuntimeError(f"{path}: changed while the study ran, rerun")
     run_seconds = [r.seconds for r in results]
-    run_seconds += [r.seconds for _, runs in found.values() for r in runs]
+    run_seconds += [r.seconds for _, runs in [*searches.values(), *critical.values()] for r in runs]
     print_wall_times(run_seconds)
     for (design, state, node), (bracket, runs) in critical.items():
         print(f"critical charge {design:11s} {state.label} {node:3s} "
               f"{describe_charge(bracket)} ({len(runs)} runs)", flush=True)
-    write_report(results, searches, critical,
-                 {"conditional": netlist_hash, "always-on": always_on_hash}, args.jobs)
+    write_report(results, searches, critical, hashes, corner, args.jobs)
     print(f"wrote {REPORT}", flush=True)
     print(f"study wall time {time.perf_counter() - started:.0f} s with {args.jobs} jobs",
           flush=True)
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

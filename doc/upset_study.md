@@ -15,7 +15,7 @@ The struck nodes are the eight pre-latch nodes Q1 to Q4 and NQ1 to NQ4, alone an
 | Middle node of the Q_N chain | It drives Q_N alone |
 | Q and Q_N | The output pins themselves |
 
-Strikes on the output stage were added after a simulation of whf_celem2_1, the C-element on its own, on the hand schematic at the typical corner (reports/upset/celem2_node_strike.md, made by benches/celem2_strike/run.py). With the always-on keeper of the first version and both inputs agreeing, 500 fC on the C-element node held the output wrong for 421 ps (inputs high) and 611 ps (inputs low), and about 16 fC to 22 fC glitched the output. With the conditional keeper the same run gives 330 ps and 354 ps, and 26 fC to 32 fC. With the inputs disagreeing, where only the keeper holds the node, every strike of 500 fC on the C-element node or the keeper node flips the output for good, and the least such charge is 9.3 fC to 12.2 fC. The sign-off run repeats the agreeing cases on the extracted cell through the rows celem2_cn_strike_upset and celem2_cn_strike_glitch of signoff/whichfirst.toml.
+Strikes on the output stage were added after a simulation of whf_celem2_1, the C-element on its own, on the hand schematic at the typical corner (reports/upset/celem2_node_strike.md, made by benches/celem2_strike/run.py). With the always-on keeper of the first version and both inputs agreeing, 500 fC on the C-element node held the output wrong for 421 ps (inputs high) and 611 ps (inputs low), and about 16 fC to 22 fC glitched the output. With the conditional keeper the same run gives 331 ps and 354 ps, and 26 fC to 32 fC. With the inputs disagreeing, where only the keeper holds the node, every strike of 500 fC on the C-element node or the keeper node flips the output for good, and the least such charge is 9.3 fC to 12.2 fC. The sign-off run repeats the agreeing cases on the extracted cell through the rows celem2_cn_strike_upset and celem2_cn_strike_glitch of signoff/whichfirst.toml.
 
 ## Classes
 
@@ -28,4 +28,4 @@ Each case falls in one class.
 | Latent | The outputs hold, but the pre-latch is still wrong at 5 ns after the pulse |
 | Clean | Everything is back at 5 ns |
 
-A latent case is not finished at 5 ns. A latent pre-latch can hold nodes that float high with both of their feedback devices off, and leakage then decides, in about a microsecond, whether the latch recovers or walks on to flip the output. Every latent case is therefore continued until the pre-latch recovers or reaches a state that no longer changes, for microseconds where needed, at both corners and in the Monte Carlo samples. An output flip at any time in that continuation counts as an upset. The static supply current of every latent case is recorded.
+A latent case is not finished at 5 ns. A latent pre-latch can hold nodes that float with both of their feedback devices off, and leakage then decides, over microseconds, whether the latch recovers or walks on to flip the output. Every latent case is therefore continued until the pre-latch recovers or reaches a state that no longer changes, at both corners and in the Monte Carlo samples, with the continuation that doc/simulation.md describes (section "Latent continuation"). It runs in windows of 1 us at a 1 ns maximum step and carries the slope of every moving node forward to VDD/2, so a node that floats at its rail and drifts is followed to its flip. An output flip at any time in that continuation counts as an upset, and a case still moving after the last window is listed as a miss. The static supply current of every latent case is recorded.

@@ -13,12 +13,12 @@ signoff extract signoff/whichfirst.toml whf_celem2_1
 $PYTHON_EXE benches/celem2_static/run.py
 ```
 
-The runner writes one deck for each corner into build/celem2_static/. Each deck holds six copies of the cell, one for each state with its own supply, and runs one `op` in one ngspice process with one thread. The stored state is set with `.nodeset` on CN and CNB, and the runner fails if CN settles on the other side of VDD/2 or Y is not its inverse. The runner prints the wall time of each run on the console. Without --schematic it runs on the extracted netlist, which must be newer than the layout and the schematic.
+The runner writes one deck for each corner into build/celem2_static/ with the simulation module whichfirst.spice. Each deck holds six copies of the cell, one for each state of cells/whf_celem2_1/states.py with its own supply, and runs one `op` in one ngspice process with one thread. The stored state is set with `.nodeset` on CN and CNB, and the runner fails if CN settles on the other side of VDD/2 or Y is not its inverse. The runner prints the wall time of each run on the console. Without --schematic it runs on the extracted netlist, which must be newer than the layout and the schematic.
 
 | Item | Value |
 |---|---|
 | Netlist | build/extracted/whf_celem2_1.spice from `signoff extract`, SHA-256 d76bd159cc7475ab |
-| Models | cornerMOSlv.lib, loaded through the kit's .spiceinit |
+| Models | cornerMOSlv.lib with the kit's OSDI models |
 | Corner tt | mos_tt, 1.2 V, 25 C |
 | Corner ss | mos_ss, 1.08 V, 125 C |
 | Limit | worst held state under 10 times the median of all six states and under 1 uA, so exactly 10 times fails |
@@ -27,8 +27,8 @@ The runner writes one deck for each corner into build/celem2_static/. Each deck 
 
 | A | B | Stored CN | Idd tt (nA) | Idd ss (nA) |
 |---|---|---|---|---|
-| 0 | 0 | 1 | 0.1345 | 0.6173 |
 | 1 | 1 | 0 | 0.0621 | 0.5920 |
+| 0 | 0 | 1 | 0.1345 | 0.6173 |
 | 1 | 0 | 0 | 0.1099 | 1.1777 |
 | 1 | 0 | 1 | 0.1364 | 0.7592 |
 | 0 | 1 | 0 | 0.1607 | 1.0097 |

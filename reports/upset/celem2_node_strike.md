@@ -13,18 +13,18 @@ You regenerate this report with the following command from the repository root.
 $PYTHON_EXE benches/celem2_strike/run.py
 ```
 
-The runner writes one deck for each case from benches/celem2_strike/strike.sp into build/celem2_strike/, and for the previous cell into build/celem2_strike/always_on_keeper/, and runs ngspice there, up to 3 processes at a time with one thread each. Each deck, log and waveform stays in its folder, so you can rerun a case by hand with `PDK=ihp-sg13g2 ngspice -b <case>.sp` from that folder. The runner prints the wall time of each run on the console.
+The runner builds its decks with the simulation module whichfirst.spice and the strike fragments of benches/celem2_strike/strike.py. Each state and struck node of a design gets its own folder under build/celem2_strike/, with one deck in which the charge is a parameter, and one ngspice session that loads it once and runs the 500 fC case and the search of that state and node with alterparam. Up to 3 sessions run at a time, each with one thread. The deck and the session log, which holds every command sent, stay in each folder with the waveform of every run. The runner prints the ngspice core-seconds of each run on the console.
 
 | Item | Value |
 |---|---|
 | Netlist | cells/whf_celem2_1/whf_celem2_1.cdl, hand schematic, no extraction, SHA-256 225f13ec16790dc4 |
 | Previous cell | benches/celem2_strike/always_on_keeper.cdl, hand schematic, SHA-256 a0349eecfd4abe89 |
-| Models | cornerMOSlv.lib section mos_tt (PSP, OSDI), loaded through the kit's .spiceinit |
+| Models | cornerMOSlv.lib section mos_tt with the kit's OSDI models (PSP) |
 | Corner | tt, 1.2 V, 25 C |
 | Load on Y | 5 fF |
 | Pulse | double exponential, rise 5 ps, fall 50 ps, at 1 ns |
 | Charge | 500 fC, simulated peak current 7.74 mA |
-| Time step | at most 1 ps over the whole run |
+| Time step | at most 2 ps while the pulse lasts (1 ns to 1.5 ns), at most 50 ps elsewhere |
 | Upset | Y on the wrong side of VDD/2 at 5 ns after the strike |
 | Glitch width | first crossing of VDD/2 toward the wrong rail to the last return |
 
@@ -34,24 +34,24 @@ The polarity pushes the struck node toward the other rail. The injected charge i
 
 | A | B | CN before | Struck node | Injected (fC) | Upset | Glitch on Y | Final CN (V) |
 |---|---|---|---|---|---|---|---|
-| 1 | 1 | 0 | CN | +500.1 | no | 330 ps | 0.000 |
-| 1 | 1 | 0 | CNB | -500.1 | no | none | 0.000 |
-| 1 | 1 | 0 | Y | -500.1 | no | 293 ps | 0.000 |
-| 0 | 0 | 1 | CN | -500.1 | no | 354 ps | 1.200 |
-| 0 | 0 | 1 | CNB | +500.1 | no | none | 1.200 |
-| 0 | 0 | 1 | Y | +500.1 | no | 283 ps | 1.200 |
-| 1 | 0 | 0 | CN | +500.1 | yes | permanent | 1.200 |
-| 1 | 0 | 0 | CNB | -500.1 | yes | permanent | 1.200 |
-| 1 | 0 | 0 | Y | -500.1 | no | 301 ps | 0.000 |
-| 1 | 0 | 1 | CN | -500.1 | yes | permanent | 0.000 |
-| 1 | 0 | 1 | CNB | +500.1 | yes | permanent | 0.000 |
-| 1 | 0 | 1 | Y | +500.1 | no | 287 ps | 1.200 |
-| 0 | 1 | 0 | CN | +500.1 | yes | permanent | 1.200 |
-| 0 | 1 | 0 | CNB | -500.1 | yes | permanent | 1.200 |
-| 0 | 1 | 0 | Y | -500.1 | no | 299 ps | 0.000 |
-| 0 | 1 | 1 | CN | -500.1 | yes | permanent | 0.000 |
-| 0 | 1 | 1 | CNB | +500.1 | yes | permanent | 0.000 |
-| 0 | 1 | 1 | Y | +500.1 | no | 293 ps | 1.200 |
+| 1 | 1 | 0 | CN | +499.8 | no | 331 ps | 0.000 |
+| 1 | 1 | 0 | CNB | -499.8 | no | none | 0.000 |
+| 1 | 1 | 0 | Y | -499.8 | no | 293 ps | 0.000 |
+| 0 | 0 | 1 | CN | -499.8 | no | 354 ps | 1.200 |
+| 0 | 0 | 1 | CNB | +499.8 | no | none | 1.200 |
+| 0 | 0 | 1 | Y | +499.8 | no | 283 ps | 1.200 |
+| 1 | 0 | 0 | CN | +499.8 | yes | permanent | 1.200 |
+| 1 | 0 | 0 | CNB | -499.8 | yes | permanent | 1.200 |
+| 1 | 0 | 0 | Y | -499.8 | no | 301 ps | 0.000 |
+| 1 | 0 | 1 | CN | -499.8 | yes | permanent | 0.000 |
+| 1 | 0 | 1 | CNB | +499.8 | yes | permanent | 0.000 |
+| 1 | 0 | 1 | Y | +499.8 | no | 287 ps | 1.200 |
+| 0 | 1 | 0 | CN | +499.8 | yes | permanent | 1.200 |
+| 0 | 1 | 0 | CNB | -499.8 | yes | permanent | 1.200 |
+| 0 | 1 | 0 | Y | -499.8 | no | 299 ps | 0.000 |
+| 0 | 1 | 1 | CN | -499.8 | yes | permanent | 0.000 |
+| 0 | 1 | 1 | CNB | +499.8 | yes | permanent | 0.000 |
+| 0 | 1 | 1 | Y | +499.8 | no | 293 ps | 1.200 |
 
 ## Held-state critical charge
 
@@ -81,7 +81,7 @@ In the agreeing states the search runs by bisection between 0 and 500 fC to 1 fC
 
 The review expected a peak current of about 11 mA. That figure is the amplitude Q/(tau_fall - tau_rise) of the pulse, and the simulated peak is 7.74 mA.
 
-The case holds as a glitch and not as an upset. With A = B = 1 and CN at 0, 500 fC on CN holds Y on the wrong side of VDD/2 for 330 ps, against the review's estimate of about 180 ps. The keeper inverter flips CNB, which turns off the keeper path that held CN, but no keeper path leads to the wrong rail while A = B, so the input stack restores CN and Y returns. The mirrored state (A = B = 0, CN at 1) glitches Y for 354 ps. Q_N is driven from CN through its own two inverters, so it can be expected to glitch for about as long, although that chain was not simulated here. The pre-latch node strikes of the upset study do not cover this case.
+The case holds as a glitch and not as an upset. With A = B = 1 and CN at 0, 500 fC on CN holds Y on the wrong side of VDD/2 for 331 ps, against the review's estimate of about 180 ps. The keeper inverter flips CNB, which turns off the keeper path that held CN, but no keeper path leads to the wrong rail while A = B, so the input stack restores CN and Y returns. The mirrored state (A = B = 0, CN at 1) glitches Y for 354 ps. Q_N is driven from CN through its own two inverters, so it can be expected to glitch for about as long, although that chain was not simulated here. The pre-latch node strikes of the upset study do not cover this case.
 
 With disagreeing inputs only the keeper holds CN, and 8 of the 12 strikes in those states flip the output for good. In the latch the inputs disagree while a struck Q1 or Q3 has not yet recovered, and after an adjacent pair upset that leaves the pre-latch wrong until the next write. A strike on CN or CNB in that time flips Q if it exceeds the critical charge above.
 
