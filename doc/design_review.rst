@@ -203,13 +203,16 @@ the review.
        cores.
      - high
      - The budget is kept in core-minutes from measured run times and capped
-       at 120 core-minutes of simulation. Faults run nominal rows only. A CI
-       run over 45 minutes on 8 cores is listed as a miss in signoff/pending.
-       See the architecture, section "Budgets".
+       at 90 core-minutes of simulation (finding 17). Faults run nominal rows
+       only. A CI run over 45 minutes on 8 cores is listed as a miss in
+       signoff/pending. See the architecture, section "Budgets".
      - .ci/run prints signoff/pending, the wall time and the core count on
-       every run. The simulation steps that the budget counts are not built
-       yet. Held open by ``whichfirst:liberty:run``, the
-       ``whichfirst:spec`` rows and the ``plan:fault`` rows.
+       every run, and ``python -m whichfirst.budget`` fails the run on a
+       miss that signoff/pending does not list (finding 17). The simulation
+       steps that the budget counts for characterisation, the upset study and
+       Monte Carlo are not built yet. Held open by
+       ``whichfirst:liberty:run``, the ``whichfirst:spec`` rows and the
+       ``plan:fault`` rows.
    * - 15
      - 200 samples at a 99% count could not tell a pass from a fail
      - Judged as a count of 200 samples against a 99% target, a cell with a
@@ -223,6 +226,58 @@ the review.
      - The locked specification, whose Monte Carlo rows all use statistic
        "3sigma" with 200 samples. The runs that it judges are not built yet.
        Held open by the same ``whichfirst:spec`` rows as finding 13.
+   * - 16
+     - dont_touch came after the floorplan's timing repair
+     - The plan set dont_touch after the power grid. The floorplan step of
+       ORFS already removes dead logic and runs timing repair with
+       unbuffering and sizing, so a setup violation on a path from
+       whf_srdnu_1 could swap it for whf_srdnu_2.
+     - high
+     - One hook at the start of the floorplan step connects VDD and VSS
+       itself, then sets dont_touch on every library instance. See the
+       architecture, section "The routed block".
+     - Routed check of the sign-off command on block/, whose uses item needs
+       every row cell as drawn. Not built yet. Held open by
+       ``whichfirst:routed:run``.
+   * - 17
+     - The simulation budget could not fit 60 minutes on 2 cores
+     - A cap of 120 core-minutes is 60 minutes of simulation alone on 2
+       cores, plus about 15 minutes of other work, and the table's 149
+       core-minutes gave about 90 minutes.
+     - high
+     - Simulation is capped at 90 core-minutes. Every bench builds its decks
+       with one module, whichfirst.spice, that uses the fine time step only
+       inside the windows where a pulse or an edge lasts, keeps the models
+       loaded in a session, and writes the ngspice core-seconds of every run
+       to a ledger. Every CI run prints the runs and core-minutes of each
+       bench and the projected wall time on 2 cores, and a projection over
+       60 minutes is a miss (doc/simulation.md, section "Budget").
+     - ``python -m whichfirst.budget`` at the end of .ci/run, which fails
+       the run on a miss that signoff/pending does not list;
+       tests/test_budget.py (a case just past 90 core-minutes, 60 minutes
+       and 45 minutes on 8 cores, children's times below the simulation's,
+       an unlisted miss that fails and a listed one that passes, a garbled
+       or missing ledger). In .ci/run on a clean clone with the module, on 8
+       cores, the benches and tests ran 31 ngspice transients in 0.6
+       core-minutes, the other work took 3.6 core-minutes, and the run took
+       192 s against a projection of 3.2 minutes on 2 cores. The same clone
+       held to 2 cores with taskset took 207 s, 7% over that projection.
+   * - 18
+     - The continuation of latent cases was not budgeted
+     - Continuing each latent case for microseconds at a 10 ps step costs
+       about 130 s for each simulated microsecond on a latch-sized netlist,
+       and about 128 cases would take about 277 core-minutes for each
+       microsecond.
+     - high
+     - After the pulse the continuation runs at a 1 ns maximum step in
+       windows of 1 us, inside the same ngspice session and transient
+       (stop and resume), bounded by a count of windows, with its own row
+       in the budget. See finding 22 for its stop rule.
+     - ``spice.continue_latent`` with tests/test_spice.py: a node that
+       gathers 56 pA on 2 fF is followed to its flip at about 21.5 us in
+       three windows of one transient. The upset study that runs it on the
+       latch, and its run count in the budget, are not built yet. Held open
+       by ``plan:review:latent_late_flip``.
    * - 19
      - A Metal2 clearance in the cell's own coordinates did not guarantee pin
        access
@@ -247,6 +302,55 @@ the review.
        their slot keep 0.41 um from all Metal2); ``make lef`` finds at least
        one exit in every phase for all four pins of whf_srdnu_1. The routed
        block is not built yet and is held open by ``whichfirst:routed:run``.
+   * - 20
+     - The pulse-width test could not tell a write from no write
+     - Judged only by rails and static current, a pulse well below the write
+       width passes, because nothing is written and every node sits at the
+       old rails, so a search can return a width that writes nothing.
+     - high
+     - A run passes only if Q, Q_N and all eight pre-latch nodes are at the
+       rails of the state that the pulse writes and the current is static.
+       See the architecture, section "Upset study".
+     - Unit tests of the judging function and the sign-off command's arcs
+       check, which come with the characteriser. Not built yet. Held open by
+       ``whichfirst:liberty:run`` and ``whichfirst:arcs:run``.
+   * - 21
+     - The simulation budget was undercounted and had no margin
+     - The table summed to exactly 90 core-minutes, which with the
+       15-minute allowance is exactly 60 minutes on 2 cores, and the
+       continuation, the upset run time, the fault runs and the constraint
+       searches were undercounted.
+     - high
+     - The table is recounted from the case lists. Every bench prints its
+       case and run counts, and the 2-core projection counts every job,
+       simulation or not, as its core-minutes over 2.
+     - celem2_delay prints "8 edges in 1 ngspice run", celem2_strike "2
+       cases in 1 ngspice run" and the static check "1 ngspice run" at each
+       corner; whichfirst.budget projects from the CPU time of every
+       process of the CI run (tests/test_budget.py). The benches that the
+       recount names are mostly not built yet, so the 82 core-minutes of the
+       architecture's table are not measured. Held open by the same rows as
+       finding 14.
+   * - 22
+     - The continuation's stop rule decided latent cases too early
+     - A node that floats at 0 after a fight resolves gathers about 56 pA of
+       net leakage at the typical corner, so a 2 fF node moves 0.5 V in
+       about 18 us while drifting well under 10 mV in 100 ns, and the rule
+       of 10 mV over 100 ns called it static after the first window.
+     - medium
+     - The continuation goes on while a node moves by more than 1 mV in
+       1 us, carries its slope forward to VDD/2, and stops after a fixed
+       number of windows; an undecided case is a miss. A node within 10% of
+       VDD of a rail counts as at rest only while it still heads for that
+       rail, because the architecture's own example floats at its right
+       rail, and a first version that called such a node recovered missed
+       the flip in the test below.
+     - tests/test_spice.py: the floating node moves 2.8 mV in the last
+       100 ns of its first window, which the old rule would call static, and
+       the continuation sees the output flip; cases just past 1 mV and the
+       10% band; a case still moving after its last window or at the end of
+       its transient is undecided. Held open by
+       ``plan:review:latent_late_flip`` until the upset study runs it.
    * - L1
      - Latent states of the pre-latch
      - A schematic-level stand-in of the latch was simulated at both corners.

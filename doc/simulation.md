@@ -67,7 +67,7 @@ An output on the wrong side of VDD/2 at any time after the pause makes the case 
 
 ## Budget
 
-Each run adds a line to the ledger in build/simulation (one file for each bench process): the bench, the corner, the number of transients and the ngspice core-seconds, read from /proc. At the end of a CI run, `python -m whichfirst.budget` prints the runs, core-minutes and seconds a run of each bench, the other work (the CPU time of every process that CI started, less the simulation), and the projected wall time on 2 cores. The projection counts every job as its core-minutes over 2, and is never less than the wall time of the run itself.
+Each run adds a line to the ledger in build/simulation (one file for each bench process): the bench, the corner, the number of transients and the ngspice core-seconds, read from /proc. At the end of a CI run, `python -m whichfirst.budget` prints the runs, core-minutes and seconds a run of each bench, the other work (the CPU time of every process that CI started, less the simulation), and the projected wall time on 2 cores. The projection counts every job as its core-minutes over 2, and is never less than the wall time of the run itself. Where jobs run one after another it can fall short of a real run on 2 cores, so such a run (with taskset) is measured at each review and entered in the review table under finding 17.
 
 | Limit | Value |
 |---|---|
