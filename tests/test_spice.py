@@ -585,25 +585,28 @@ def test_first_wrong_output_is_the_earliest(order):
     assert spice.first_wrong(wave, {"a": False}, VDD, 2e-6) is None
 
 
+INVERTER = "BOUT out 0 V={0.6*(1-tanh(50*(v(n)-0.6)))}"
 LEAK = ["* a node that floats at 0 and gathers 56 pA of net leakage, read by an inverter",
-        "ILEAK 0 n DC 56p", "CN n 0 2f", "RN n 0 1T",
-        "BOUT out 0 V={0.6*(1-tanh(50*(v(n)-0.6)))}", ".ic v(n)=0"]
+        "ILEAK 0 n DC 56p", "CN n 0 2f", "RN n 0 1T", INVERTER, ".ic v(n)=0"]
 
 
-def leak_session(folder, body):
+def continued(folder, body, windows=8, stop=100e-6):
+    """Run a deck of node n and its inverter to 10 ns, continue it with n watched for 0 and
+    the output for high, and return the continuation and the wave of n."""
     setup = plain_setup(folder)
     steps = spice.Steps(fine=1e-9, coarse=1e-9)
-    text = spice.deck("latent", setup, [], body, steps, 100e-6)
-    return spice.Session(folder, setup, text, "latent", "test_spice", steps, 100e-6)
+    text = spice.deck("latent", setup, [], body, steps, stop)
+    with spice.Session(folder, setup, text, "latent", "test_spice", steps, stop) as session:
+        session.run("latent", pause=10e-9)
+        found = spice.continue_latent(session, "latent", {"v(n)": 0}, {"v(out)": True}, VDD,
+                                      10e-9, windows=windows)
+        wave = session.wave("latent", ["v(n)"])
+    print(found)
+    return found, wave
 
 
 def test_slow_leakage_flip_is_seen(tmp_path):
-    with leak_session(tmp_path, LEAK) as session:
-        session.run("latent", pause=10e-9)
-        found = spice.continue_latent(session, "latent", {"v(n)": 0}, {"v(out)": True}, VDD,
-                                      10e-9, windows=8)
-        wave = session.wave("latent", ["v(n)"])
-    print(found)
+    found, wave = continued(tmp_path, LEAK)
     assert found.verdict == "upset"
     assert 15e-6 < found.flip < 25e-6
     assert found.windows <= 3
@@ -619,46 +622,27 @@ def test_slow_leakage_flip_is_seen(tmp_path):
 
 def test_node_that_settles_recovers(tmp_path):
     body = ["* a node that returns to 0 through 2 us of RC", "CN n 0 2p", "RN n 0 1meg",
-            "BOUT out 0 V={0.6*(1-tanh(50*(v(n)-0.6)))}", ".ic v(n)=0.5"]
-    with leak_session(tmp_path, body) as session:
-        session.run("settle", pause=10e-9)
-        found = spice.continue_latent(session, "settle", {"v(n)": 0}, {"v(out)": True}, VDD,
-                                      10e-9, windows=8)
-    print(found)
+            INVERTER, ".ic v(n)=0.5"]
+    found, _ = continued(tmp_path, body)
     assert found.verdict == "recovered"
     assert found.levels["v(n)"] < BAND
 
 
 def test_node_held_off_its_rail_is_static(tmp_path):
     body = ["* a node held at 0.5 V by a divider", "VDD vdd 0 1.2", "RU vdd n 700k",
-            "RD n 0 500k", "CN n 0 2f", "BOUT out 0 V={0.6*(1-tanh(50*(v(n)-0.6)))}"]
-    with leak_session(tmp_path, body) as session:
-        session.run("held", pause=10e-9)
-        found = spice.continue_latent(session, "held", {"v(n)": 0}, {"v(out)": True}, VDD,
-                                      10e-9, windows=8)
-    print(found)
+            "RD n 0 500k", "CN n 0 2f", INVERTER]
+    found, _ = continued(tmp_path, body)
     assert found.verdict == "static"
     assert found.windows == 1
 
 
 def test_case_still_moving_after_its_windows_is_undecided(tmp_path):
-    with leak_session(tmp_path, LEAK) as session:
-        session.run("latent", pause=10e-9)
-        found = spice.continue_latent(session, "latent", {"v(n)": 0}, {"v(out)": True}, VDD,
-                                      10e-9, windows=1)
-    print(found)
+    found, _ = continued(tmp_path, LEAK, windows=1)
     assert found.verdict == "undecided"
 
 
 def test_case_still_moving_at_the_end_of_its_transient_is_undecided(tmp_path):
-    setup = plain_setup(tmp_path)
-    steps = spice.Steps(fine=1e-9, coarse=1e-9)
-    text = spice.deck("latent", setup, [], LEAK, steps, 5e-6)
-    with spice.Session(tmp_path, setup, text, "latent", "test_spice", steps, 5e-6) as session:
-        session.run("latent", pause=10e-9)
-        found = spice.continue_latent(session, "latent", {"v(n)": 0}, {"v(out)": True}, VDD,
-                                      10e-9, windows=8)
-    print(found)
+    found, _ = continued(tmp_path, LEAK, stop=5e-6)
     assert found.verdict == "undecided"
     assert found.end == pytest.approx(5e-6)
     assert found.windows == 2
