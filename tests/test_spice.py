@@ -199,7 +199,7 @@ def test_strike_holds_its_charge():
 
 
 def test_trapezoid_has_its_width_at_half_amplitude():
-    line = spice.trapezoid("T1", "n", 10e-3, 1e-9)[0]
+    line = spice.trapezoid("T1", "n", spice.STRESS_CURRENT, 1e-9)[0]
     print(line)
     assert line == "IT1 0 t1_sense PWL(0 0 1e-09 0 1.05e-09 0.01 1.5e-09 0.01 1.55e-09 0)"
     assert spice.trapezoid_window(1e-9) == pytest.approx((1e-9, 1.55e-9))
@@ -450,6 +450,27 @@ def test_session_runs_many_transients(tmp_path, ledger):
     assert (tmp_path / "rc.sp").is_file() and "alterparam r=2k" in (tmp_path / "rc.log").read_text()
     records = [line.split("\t") for path in ledger.glob("*.tsv") for line in path.read_text().splitlines()]
     assert [int(runs) for _, _, runs, _ in records] == [0, 1, 1]
+
+
+def test_ledger_seconds_agree_with_the_process_rusage(tmp_path, ledger):
+    setup = plain_setup(tmp_path)
+    steps = spice.Steps(fine=0.1e-12, coarse=0.1e-12)
+    text = spice.deck("rc", setup, [], RC, steps, 20e-9)
+    session = spice.Session(tmp_path, setup, text, "rc", "test_spice", steps, 20e-9)
+    session.run("1k", measures=["delay"])
+
+    # Take the CPU time of ngspice from the kernel when it ends, apart from /proc
+    session.process.stdin.write(b"quit\n")
+    session.process.stdin.close()
+    _, _, usage = os.wait4(session.process.pid, 0)
+    session.process.returncode = 0
+    session.close()
+    kernel = usage.ru_utime + usage.ru_stime
+    recorded = sum(float(line.split("\t")[3]) for path in ledger.glob("*.tsv")
+                   for line in path.read_text().splitlines())
+    print(f"ledger {recorded:.2f} s, rusage {kernel:.2f} s")
+    assert kernel > 0.5
+    assert recorded == pytest.approx(kernel, rel=0.1, abs=0.05)
 
 
 def test_session_error_names_the_deck(tmp_path):

@@ -35,7 +35,10 @@ def cell_states():
 
 
 def hand_state():
-    return next(state for state in cell_states() if dict(state.levels) == HAND_KEY)
+    for state in cell_states():
+        if dict(state.levels) == HAND_KEY:
+            return state
+    raise ValueError(f"cells/{CELL}/states.py has no state {HAND_KEY} for the hand check")
 
 
 def held(state):
