@@ -198,11 +198,11 @@ def test_strike_holds_its_charge():
     assert spice.strike_window(1e-9) == (1e-9, 1e-9 + 500e-12)
 
 
-def test_trapezoid_has_its_width_at_half_amplitude():
+def test_trapezoid_holds_its_current_for_its_width():
     line = spice.trapezoid("T1", "n", spice.STRESS_CURRENT, 1e-9)[0]
     print(line)
-    assert line == "IT1 0 t1_sense PWL(0 0 1e-09 0 1.05e-09 0.01 1.5e-09 0.01 1.55e-09 0)"
-    assert spice.trapezoid_window(1e-9) == pytest.approx((1e-9, 1.55e-9))
+    assert line == "IT1 0 t1_sense PWL(0 0 1e-09 0 1.05e-09 0.01 1.55e-09 0.01 1.6e-09 0)"
+    assert spice.trapezoid_window(1e-9) == pytest.approx((1e-9, 1.6e-9))
 
 
 def test_ramp_and_pwl():

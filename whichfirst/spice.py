@@ -297,14 +297,15 @@ def strike_window(at, fall=STRIKE_FALL):
 
 
 def trapezoid(name, node, current, at, width=STRESS_WIDTH, edge=STRESS_EDGE):
-    """Stress pulse: current for width between its half-amplitude points, linear edges."""
-    points = ((0, 0), (at, 0), (at + edge, current), (at + width, current),
-              (at + width + edge, 0))
+    """Stress pulse: current held for width, with linear edges before and after it, as the
+    width of a SPICE PULSE source leaves its edges out."""
+    points = ((0, 0), (at, 0), (at + edge, current), (at + edge + width, current),
+              (at + 2 * edge + width, 0))
     return injected(name, node, f"PWL({' '.join(f'{value(t)} {value(i)}' for t, i in points)})")
 
 
 def trapezoid_window(at, width=STRESS_WIDTH, edge=STRESS_EDGE):
-    return (at, at + width + edge)
+    return (at, at + 2 * edge + width)
 
 
 # Time steps

@@ -24,7 +24,7 @@ The input and stored states of a cell that its benches use are listed once, in c
 | Ramp | `spice.ramp` | Holds its start level, then moves linearly to its end level in the given time |
 | PWL | `spice.pwl` | Through the given points, whose times must rise |
 | Strike | `spice.strike` | Double exponential with 5 ps rise and 50 ps fall time constants, charge Q into the node; a negative charge pulls the node down |
-| Stress pulse | `spice.trapezoid` | 10 mA for 500 ps between the half-amplitude points, with 50 ps linear edges |
+| Stress pulse | `spice.trapezoid` | 10 mA held for 500 ps, with a 50 ps linear edge before and after, as "TMR implementation of a DICE-type D flip-flop and its irradiation test" (section 2) gives it and as the width of a SPICE PULSE source is counted |
 
 Both currents flow through a 0 V source in series (`V` and the source's name), so that a bench can read back the injected charge with `spice.measure_charge`. The strike benches check it against the charge that they asked for, to 0.5%.
 
