@@ -263,10 +263,14 @@ def value(number):
     return f"{number:.10g}"
 
 
+def pwl_text(points):
+    """PWL( ... ) of (time, level) points."""
+    return f"PWL({' '.join(f'{value(t)} {value(level)}' for t, level in points)})"
+
+
 def ramp(name, node, start, end, at, transition):
     """A voltage source that holds start until at, then moves to end in transition."""
-    return (f"V{name} {node} 0 PWL(0 {value(start)} {value(at)} {value(start)} "
-            f"{value(at + transition)} {value(end)})")
+    return f"V{name} {node} 0 {pwl_text(((0, start), (at, start), (at + transition, end)))}"
 
 
 def pwl(name, node, points):
@@ -274,7 +278,7 @@ def pwl(name, node, points):
     times = [time for time, _ in points]
     if not times or any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise SpiceError(f"V{name}: PWL times must rise, got {times}")
-    return f"V{name} {node} 0 PWL({' '.join(f'{value(t)} {value(v)}' for t, v in points)})"
+    return f"V{name} {node} 0 {pwl_text(points)}"
 
 
 def injected(name, node, waveform):
@@ -301,7 +305,7 @@ def trapezoid(name, node, current, at, width=STRESS_WIDTH, edge=STRESS_EDGE):
     width of a SPICE PULSE source leaves its edges out."""
     points = ((0, 0), (at, 0), (at + edge, current), (at + edge + width, current),
               (at + 2 * edge + width, 0))
-    return injected(name, node, f"PWL({' '.join(f'{value(t)} {value(i)}' for t, i in points)})")
+    return injected(name, node, pwl_text(points))
 
 
 def trapezoid_window(at, width=STRESS_WIDTH, edge=STRESS_EDGE):
@@ -342,8 +346,7 @@ class Steps:
         if times:
             if times[0] > 0:
                 times.insert(0, 0.0)
-            corners = " ".join(f"{value(t)} 0" for t in times)
-            lines += [f"VSTEPS steps 0 PWL({corners})", "RSTEPS steps 0 1meg"]
+            lines += [pwl("STEPS", "steps", [(t, 0) for t in times]), "RSTEPS steps 0 1meg"]
         return lines
 
     def points(self, stop):
