@@ -49,14 +49,18 @@ EDGES = tuple(edge for last in "AB" for edge in (
 FIGURES = ("y_rise", "y_fall", "nand2_rise", "nand2_fall")
 
 
+def longest_ramp(thresholds):
+    return max(thresholds.ramp(TRANSITION, rises) for rises in (True, False))
+
+
 def steps(thresholds):
     """Fine steps from the first input edge until the slowest output edge is over."""
-    ramp = max(thresholds.ramp(TRANSITION, rises) for rises in (True, False))
-    return spice.Steps(STEPS.fine, STEPS.coarse, ((T_EDGE, T_EDGE + ramp + EDGE_WINDOW),))
+    end = T_EDGE + longest_ramp(thresholds) + EDGE_WINDOW
+    return spice.Steps(STEPS.fine, STEPS.coarse, ((T_EDGE, end),))
 
 
 def stop_time(thresholds):
-    return T_EDGE + max(thresholds.ramp(TRANSITION, rises) for rises in (True, False)) + WINDOW
+    return T_EDGE + longest_ramp(thresholds) + WINDOW
 
 
 def edge_lines(edge, ports, vdd, thresholds):
