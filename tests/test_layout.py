@@ -143,7 +143,8 @@ def test_missing_rule_fails(root):
 
 def assemble(cells, cell, folder):
     tech = template.load("tech/template.toml")
-    schematic = cdl.read(cells / cell / f"{cell}.cdl", cell)
+    schematic = cdl.read(cells / cell / f"{cell}.cdl", cell,
+                         config="tests/cases/cdl/cells.toml" if cell.startswith("whf_test_") else cdl.CONFIG)
     read = recipe.load(cell, schematic, cells)
     drawn = {path.stem: (path, "magic") for path in (folder / "devices" / cell).glob("*.gds")}
     return layout.Assembly(cell, tech, schematic, read, drawn)
@@ -164,11 +165,25 @@ def test_level_equal_to_count_fails(cell_copy, root, celem_build):
         assemble(cell_copy, "whf_celem2_1", folder).run()
 
 
-def test_last_level_is_taken(cell_copy, root, celem_build):
-    os.chdir(root)
-    folder, _, assembly = celem_build
-    # the recipe already uses the highest level; one below the count is legal
-    assert max(level for _, _, level in assembly.recipe.levels_named) == len(assembly.level_y) - 1
+def test_last_level_is_taken(celem_build):
+    _, gds, assembly = celem_build
+    # By hand: the widest NMOS (0.5 um) ends at 0.48 + 0.5 = 0.98 um and the widest PMOS (0.8 um)
+    # starts at 3.30 - 0.8 = 2.50 um; their contact metal stops Cnt.c = 0.07 um inside, at 0.91
+    # and 2.57 um. A gate contact pad is 0.30 um high and keeps M1.b = 0.18 um from it, so levels
+    # run from 0.91 + 0.18 + 0.15 = 1.24 um to 2.57 - 0.18 - 0.15 = 2.24 um on the Metal2 pitch
+    # of 0.41 um: three levels, 1.24, 1.74 and 2.24 um
+    levels = [1.24, 1.74, 2.24]
+    assert [y / 1000 for y in assembly.level_y] == pytest.approx(levels)
+
+    # the cell is drawn with gate contacts on the last level and on none past it
+    source, top = read_gds(gds)
+    contacts = db.Region(top.begin_shapes_rec(source.layer(6, 0)))
+    poly = db.Region(top.begin_shapes_rec(source.layer(5, 0)))
+    active = db.Region(top.begin_shapes_rec(source.layer(1, 0)))
+    gate_contacts = (contacts & poly) - active
+    heights = sorted({polygon.bbox().center().y / 1000 for polygon in gate_contacts.each()})
+    print(f"gate contacts at {heights} um")
+    assert heights == pytest.approx(levels)
 
 
 # each case: recipe edits, then the start of the message that must stop the assembly
@@ -261,7 +276,7 @@ def test_cli_reports_errors_in_one_line(cell_copy, root, tmp_path, capsys):
     os.chdir(root)
     edit(cell_copy / "whf_celem2_1" / "layout.py", '"A": ("MPKA", "up")', '"A": ("MPKB", "up")')
     shutil.copytree(cell_copy, tmp_path / "project" / "cells")
-    for name in ("tech",):
+    for name in ("tech", "signoff"):
         shutil.copytree(root / name, tmp_path / "project" / name)
     os.chdir(tmp_path / "project")
     try:
@@ -279,7 +294,7 @@ def build_case(tmp_path_factory, root, cell):
     folder = tmp_path_factory.mktemp(cell)
     os.chdir(root)
     out, assembly = layout.build(cell, out=folder / f"{cell}.gds", cells_dir=root / CASES, build_dir=folder,
-                                 reports_dir=folder / "reports")
+                                 reports_dir=folder / "reports", config=root / "tests" / "cases" / "cdl" / "cells.toml")
     return folder, out, assembly
 
 
@@ -324,7 +339,8 @@ def test_split_gate_with_one_level_or_none_fails(pads, tmp_path, root):
     cells = tmp_path / "cells"
     shutil.copytree(root / CASES, cells)
     edit(cells / "whf_test_split" / "layout.py", '"MP1": 2, "MN1": 0, ', pads)
-    schematic = cdl.read(cells / "whf_test_split" / "whf_test_split.cdl", "whf_test_split")
+    schematic = cdl.read(cells / "whf_test_split" / "whf_test_split.cdl", "whf_test_split",
+                         config=root / "tests" / "cases" / "cdl" / "cells.toml")
     with pytest.raises(recipe.RecipeError, match="PADS: MP1 and MN1 have gates A and B, so each needs its own"):
         recipe.load("whf_test_split", schematic, cells)
 

@@ -205,16 +205,10 @@ def ports(path, cell):
 
 def cell_ports(cell, config=CONFIG):
     """Port order of a library cell, as the sign-off configuration gives it."""
-    config = Path(config)
     try:
-        with config.open("rb") as handle:
-            entries = tomllib.load(handle).get("cell", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SpiceError(f"{config}: {error}") from None
-    for entry in entries:
-        if entry.get("name") == cell and isinstance(entry.get("ports"), str):
-            return entry["ports"].split()
-    raise SpiceError(f"{config}: no [[cell]] {cell} with its ports")
+        return cdl.cell_ports(cell, config)
+    except cdl.CdlError as error:
+        raise SpiceError(str(error)) from None
 
 
 def check_ports(path, cell, expected):

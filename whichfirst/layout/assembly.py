@@ -83,9 +83,9 @@ def describe(size):
 
 
 def build(cell, out=None, generator="magic", cells_dir="cells", build_dir="build",
-          template_path="tech/template.toml", reports_dir="reports"):
+          template_path="tech/template.toml", reports_dir="reports", config=cdl.CONFIG):
     tech = template.load(template_path)
-    schematic = cdl.read(Path(cells_dir) / cell / f"{cell}.cdl", cell, template_path)
+    schematic = cdl.read(Path(cells_dir) / cell / f"{cell}.cdl", cell, template_path, config)
     sizing = kit_devices.load_sizing(cell, cells_dir, tech)
     check_sizing(cell, sizing, schematic)
     recipe = recipes.load(cell, schematic, cells_dir)

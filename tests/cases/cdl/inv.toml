@@ -1,0 +1,4 @@
+# Ports of the test cell inv
+[[cell]]
+name = "inv"
+ports = "A Y VDD VSS"

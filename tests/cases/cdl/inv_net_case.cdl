@@ -1,0 +1,7 @@
+* inverter with a split NMOS whose middle net is NX on one device and nx on the other
+.SUBCKT inv A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN Y A NX VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN2 nx A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+.ENDS

@@ -19,7 +19,9 @@ Each device is checked against the kit before Magic runs. A finger narrower than
 
 ## Schematic
 
-cells/CELL/CELL.cdl holds one `.SUBCKT` with a `*.PININFO` line. Each device line is `NAME D G S B MODEL` followed by `m`, `w`, `l` and `ng`, where w is the total width as in the kit's own netlists. The model must be one of the kit's MOS models.
+cells/CELL/CELL.cdl holds one `.SUBCKT` with a `*.PININFO` line. Each device line is `NAME D G S B MODEL` followed by `m`, `w`, `l` and `ng`, where w is the total width as in the kit's own netlists. The model must be one of the kit's MOS models that the template gives a size table, which are the two that the library draws.
+
+The ports of the `.SUBCKT` line must be those of the cell's `[[cell]]` entry in signoff/whichfirst.toml, in the same order and spelling, and `*.PININFO` must give each port exactly one direction (I, O or B). SPICE and LVS ignore case, so a net must be spelt the same way on every line.
 
 ## Layout recipe
 
@@ -45,6 +47,8 @@ An error in a recipe or a sizing table is one line that names the file, the key 
 ```
 cells/whf_celem2_1/layout.py: PINS: pin A is at MPB, whose gate, source and drain are B, CN and PM
 ```
+
+A dict key or a top-level name given twice in a recipe or a sizing table is refused, because Python would silently keep the last one. Two neighbouring devices of a chain that share no net stop the build with both devices and their source and drain nets, and the message names LEFT where the chain would fit from the other end of its first device.
 
 The placer keeps Metal1 of a boundary (a strap, a lead to a level, a contact) and of a column (a gate contact, a pin, a bar) apart by comparing their heights: two shapes that come within the Metal1 spacing in height get the Metal1 spacing across. A strap or a lead is a plain Metal1 line, widened to a Via1 landing only on the levels where a Metal2 wire of its net runs. A supply that crosses the other row (a PMOS to VSS) must stand at the end of a chain; the other row's contact there moves into the break or past the cell's end.
 
