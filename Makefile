@@ -7,7 +7,7 @@ STAMP := build/.installed
 
 .SECONDEXPANSION:
 
-.PHONY: all install template gds lef cdl built views lvs-kit static studies unit signoff test clean
+.PHONY: all install template gds lef cdl built views lvs-kit static studies unit signoff test clean FORCE
 
 all: views
 
@@ -26,8 +26,12 @@ $(STAMP):
 template: $(STAMP)
 	$(RUN) -m whichfirst.template --out tech/template.toml
 
+# the row template as make template would write it, measured afresh on every build for the rebuilt check
+build/tech/template.toml: FORCE | $(STAMP)
+	$(RUN) -m whichfirst.template --out $@
+
 gds: $(STAMP) $(CELLS:%=build/gds/%.gds)
-build/gds/%.gds: cells/$$*/sizing.py cells/$$*/layout.py cells/$$*/$$*.cdl tech/template.toml $(wildcard whichfirst/layout/*.py) whichfirst/recipe.py whichfirst/source.py whichfirst/devices.py whichfirst/cdl.py | $(STAMP)
+build/gds/%.gds: cells/$$*/sizing.py cells/$$*/layout.py cells/$$*/$$*.cdl tech/template.toml $(wildcard whichfirst/layout/*.py) whichfirst/recipe.py whichfirst/source.py whichfirst/devices.py whichfirst/cdl.py signoff/whichfirst.toml | $(STAMP)
 	$(RUN) -m whichfirst.layout $*
 
 lef: $(CELLS:%=build/lef/%.lef)
@@ -35,10 +39,10 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl whichfirst/lef.py
 	$(RUN) -m whichfirst.lef $* --out $@
 
 cdl: $(CELLS:%=build/cdl/%.cdl)
-build/cdl/%.cdl: cells/$$*/$$*.cdl tech/template.toml whichfirst/cdl.py | $(STAMP)
+build/cdl/%.cdl: cells/$$*/$$*.cdl tech/template.toml whichfirst/cdl.py signoff/whichfirst.toml | $(STAMP)
 	$(RUN) -m whichfirst.cdl $* --out $@
 
-built: gds lef cdl
+built: gds lef cdl build/tech/template.toml
 
 # copy the built views into views/ to be committed
 views: built
@@ -69,3 +73,5 @@ test: built lvs-kit static unit signoff
 
 clean:
 	rm -rf build
+
+FORCE:

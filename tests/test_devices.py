@@ -100,7 +100,7 @@ def test_magic_warning_ends_the_build(tmp_path, root, tech):
     ('"nf": 1', '"nf": 0', "nf 0"),
     ('"nf": 1', '"nf": 1.5', "nf 1.5"),
     ('"nf": 1', '"nf": 1, "m": 2', "m 2"),
-    ('"w": 0.8, "l": 0.13', '"w": 0.8, "l": 0.1301', "whole 0.005 um steps"),
+    ('"w": 0.8, "l": 0.13', '"w": 0.8, "l": 0.1301', "row template gives as 0.005 um ([rules] grid)"),
     ('"w": 0.8', '"w": "0.8"', "not a number"),
     ('"type": "sg13_lv_pmos"', '"type": "nokit_pmos"', "model nokit_pmos, which the kit does not have"),
     ('"type": "sg13_lv_pmos"', '"type": "sg13_hv_pmos"', "draws only"),

@@ -1,6 +1,7 @@
 # Template generator tests
 
 import copy
+import math
 import random
 import re
 import subprocess
@@ -12,9 +13,12 @@ import klayout.db as db
 import pytest
 
 from whichfirst import template
+from whichfirst.layout import assembly
+from whichfirst.layout.rules import LayoutError, Rules
 from whichfirst.template import TemplateError
 
 REPO = Path(__file__).resolve().parent.parent
+TREE = REPO / "tech" / "template.toml"
 
 
 @pytest.fixture(scope="module")
@@ -332,3 +336,157 @@ def test_load_refuses_template_without_models(tmp_path, generated):
     path.write_text(template.to_toml(data))
     with pytest.raises(TemplateError, match=r"no \[models\] section"):
         template.load(path)
+
+
+# Hand-edited templates
+
+def edited_template(tmp_path, section, key, value):
+    """Copy of the tree's template with one key of a section set to a TOML value, or removed for None."""
+    lines = TREE.read_text(encoding="utf-8").splitlines()
+    header = lines.index(f"[{section}]")
+    end = next((number for number in range(header + 1, len(lines)) if lines[number].startswith("[")), len(lines))
+    found = [number for number in range(header + 1, end) if lines[number].startswith(f"{key} = ")]
+
+    if value is None:
+        assert found, f"[{section}] of the tree's template has no {key}"
+        del lines[found[0]]
+    elif found:
+        lines[found[0]] = f"{key} = {value}"
+    else:
+        lines.insert(header + 1, f"{key} = {value}")
+    path = tmp_path / "template.toml"
+    path.write_text("\n".join(lines) + "\n", encoding="utf-8")
+    return path
+
+
+def refused(path, message):
+    with pytest.raises(TemplateError) as caught:
+        template.load(path)
+    text = str(caught.value)
+    print(f"refused: {text}")
+    assert text.startswith(f"{path}: ") or text.startswith(f"{path} has no ")
+    assert re.search(message, text), text
+    assert f"regenerate it with python -m {template.GENERATOR}" in text
+    return text
+
+
+def test_tree_template_loads_clean(tmp_path):
+    print(f"load {TREE}")
+    assert template.load(TREE)["rules"]["grid"] == 0.005
+    print("load a copy with [cell] height written again as 3.78")
+    assert template.load(edited_template(tmp_path, "cell", "height", "3.78")) == template.load(TREE)
+
+
+@pytest.mark.parametrize("section, key, value, message", [
+    ("rules", "M1_b", '"0.18"', r'^\S+: \[rules\] M1_b is the string "0.18", expected a finite number;'),
+    ("rules", "grid", "true", r"\[rules\] grid is true, expected a finite number"),
+    ("cell", "height", "false", r"\[cell\] height is false, expected a finite number"),
+    ("rules", "M1_b", "nan", r"\[rules\] M1_b is nan, expected a finite number"),
+    ("cell", "height", "inf", r"\[cell\] height is inf, expected a finite number"),
+    ("rails.VDD", "centre", "-inf", r"\[rails.VDD\] centre is -inf, expected a finite number"),
+    ("cell", "sites", "3.0", r"\[cell\] sites is 3.0, expected a whole number"),
+    ("models.sg13_lv_nmos", "nf_max", "true", r"\[models.sg13_lv_nmos\] nf_max is true, expected a whole number"),
+    ("tracks.lef", "database_microns", "1000.5", r"\[tracks.lef\] database_microns is 1000.5, expected a whole"),
+    ("sources", "gds", "false", r"\[sources\] gds is false, expected a string"),
+    ("cell", "site", "3", r"\[cell\] site is 3, expected a string"),
+    ("rails.VSS", "edge", "0.0", r"\[rails.VSS\] edge is 0.0, expected a string"),
+    ("taps.VSS", "kind", "[]", r"\[taps.VSS\] kind is \[\], expected a string"),
+    ("nwell", "kit_y0_min_cell", "1", r"\[nwell\] kit_y0_min_cell is 1, expected a string"),
+    ("tracks.lef.metal1", "direction", "0", r"\[tracks.lef.metal1\] direction is 0, expected a string"),
+    ("tracks.lef.via1", "cut_source", "0.19", r"\[tracks.lef.via1\] cut_source is 0.19, expected a string"),
+    ("devices.nmos", "in_nwell", "0", r"\[devices.nmos\] in_nwell is 0, expected true or false"),
+    ("layers", "Metal1", "[8]", r"\[layers\] Metal1 is \[8\], expected a list of two whole numbers"),
+    ("layers", "Metal1", "[8, 0, 0]", r"\[layers\] Metal1 is \[8, 0, 0\], expected a list of two"),
+    ("layers", "Metal1", '[8, "0"]', r'\[layers\] Metal1 is \[8, "0"\], expected a list of two'),
+    ("layers", "NWell", "[31.0, 0]", r"\[layers\] NWell is \[31.0, 0\], expected a list of two"),
+    ("pins", "layer", "[8, true]", r"\[pins\] layer is \[8, true\], expected a list of two whole numbers"),
+    ("pins", "names", '["A", 1]', r'\[pins\] names is \["A", 1\], expected a list of strings'),
+    ("models", "mos", '"sg13_lv_nmos"', r'\[models\] mos is the string "sg13_lv_nmos", expected a list of'),
+    ("rule_units", "area_um2", '["M1_d", 0.09]', r"\[rule_units\] area_um2 is .*, expected a list of strings"),
+    ("cell", "boundary", "[0.0, 0.0, 1.44]", r"\[cell\] boundary is .*, expected a list of four finite"),
+    ("taps.VDD", "contact_x", "[0.16, nan]", r"\[taps.VDD\] contact_x is \[0.16, nan\], expected a list of"),
+])
+def test_load_refuses_wrong_kind(tmp_path, section, key, value, message):
+    print(f"[{section}] {key} = {value}")
+    refused(edited_template(tmp_path, section, key, value), message)
+
+
+@pytest.mark.parametrize("section, key", [
+    ("cell", "height"), ("rules", "grid"), ("tracks.lef", "manufacturing_grid"), ("models.sg13_lv_pmos", "l_min"),
+    ("sources", "rules"), ("rails.VSS", "centre"),
+])
+def test_load_refuses_missing_key(tmp_path, section, key):
+    print(f"[{section}] without {key}")
+    refused(edited_template(tmp_path, section, key, None), rf"\[{re.escape(section)}\] has no key {key};")
+
+
+def test_load_refuses_unknown_key(tmp_path):
+    refused(edited_template(tmp_path, "cell", "colour", '"red"'),
+            r"\[cell\] has key colour, which whichfirst.template does not write")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda data: data.update(rules=3), r"\[rules\] is 3, expected a section"),
+    (lambda data: data["cell"].update(height={"um": 3.78}), r"\[cell\] height is a table, expected a finite"),
+    (lambda data: data.update(extra={"grid": 0.005}), r"the top level has extra, which whichfirst.template does"),
+])
+def test_load_refuses_wrong_nesting(tmp_path, edit, message):
+    data = template.load(TREE)
+    edit(data)
+    path = tmp_path / "template.toml"
+    path.write_text(template.to_toml(data), encoding="utf-8")
+    refused(path, message)
+
+
+@pytest.mark.parametrize("section, key, value, message", [
+    ("rules", "grid", "0.05",
+     r"\[rules\] grid is 0.05 um but \[tracks.lef\] manufacturing_grid is 0.005 um; both are the kit's"),
+    ("rules", "grid", "0.006", r"\[rules\] grid is 0.006 um but \[tracks.lef\] manufacturing_grid is 0.005 um"),
+    ("tracks.lef", "manufacturing_grid", "0.01",
+     r"\[rules\] grid is 0.005 um but \[tracks.lef\] manufacturing_grid is 0.01 um"),
+    ("cell", "height", "3.87",
+     r"\[cell\] height is 3.87 um but \[cell\] site_height is 3.78 um; a cell is one site tall"),
+    ("cell", "height", "3.785", r"\[cell\] height is 3.785 um but \[cell\] site_height is 3.78 um"),
+    ("cell", "site_height", "3.775", r"\[cell\] height is 3.78 um but \[cell\] site_height is 3.775 um"),
+    ("cell", "width", "1.445",
+     r"\[cell\] width is 1.445 um but \[cell\] sites times site_width is 1.44 um; a cell spans exactly"),
+    ("cell", "sites", "4", r"\[cell\] width is 1.44 um but \[cell\] sites times site_width is 1.92 um"),
+    ("cell", "boundary", "[0.0, 0.0, 1.44, 3.785]",
+     r"\[cell\] boundary is \[0.0, 0.0, 1.44, 3.785\] but \[cell\] width and height give \[0, 0, 1.44, 3.78\]"),
+    ("cell", "boundary", "[0.005, 0.0, 1.44, 3.78]", r"\[cell\] boundary is \[0.005, 0.0, 1.44, 3.78\] but"),
+    ("rails.VSS", "centre", "0.005",
+     r"\[rails.VSS\] centre is 0.005 um but the cell's bottom edge is 0 um; the VSS rail is centred"),
+    ("rails.VDD", "centre", "3.775",
+     r"\[rails.VDD\] centre is 3.775 um but \[cell\] height is 3.78 um; the VDD rail is centred"),
+])
+def test_load_refuses_disagreement(tmp_path, section, key, value, message):
+    print(f"[{section}] {key} = {value}")
+    refused(edited_template(tmp_path, section, key, value), message)
+
+
+@pytest.mark.parametrize("section, key, value, message", [
+    ("rules", "M1_b", '"0.18"', r"\[rules\] M1_b is the string"),
+    ("rules", "grid", "0.05", r"\[rules\] grid is 0.05 um but \[tracks.lef\] manufacturing_grid"),
+])
+def test_layout_build_stops_at_the_template(tmp_path, section, key, value, message):
+    path = edited_template(tmp_path, section, key, value)
+    print(f"build whf_celem2_1 on a template with [{section}] {key} = {value}")
+    with pytest.raises(TemplateError, match=message):
+        assembly.build("whf_celem2_1", out=tmp_path / "cell.gds", build_dir=tmp_path / "build",
+                       template_path=path, reports_dir=tmp_path / "reports")
+    assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("value", ["0.18", True, math.nan, math.inf, None])
+def test_rules_refuse_a_rule_that_is_not_a_number(value):
+    tech = {"cell": {"dbu": 0.001}, "rules": {"M1_b": value, "M1_d": value, "grid": 0.005},
+            "rule_units": {"area_um2": ["M1_d"]}}
+    rule = Rules(tech)
+    print(f"rule M1_b and area rule M1_d given as {value!r}")
+    with pytest.raises(LayoutError, match=rf"^the template gives rule M1_b as {re.escape(repr(value))}, not a finite"):
+        rule.M1_b
+    with pytest.raises(LayoutError, match=r"^the template gives rule M1_d as .*, not a finite number$"):
+        rule.M1_d
+    with pytest.raises(LayoutError, match=r"^the template gives a length as .*, not a finite number$"):
+        rule.to_dbu(value)
+    assert rule.grid == 5

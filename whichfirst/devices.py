@@ -8,15 +8,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-from whichfirst import source, template
+from whichfirst import hung, source, template
 
 MAGIC = "magic"
 KLAYOUT = "klayout"
 KIT_TYPES = ("sg13_lv_nmos", "sg13_lv_pmos")
 MARK = "whichfirst:"
-
-# a Magic or KLayout run takes seconds; this only ends a hung tool
-HANG_GUARD = 600
 
 # Magic draws diffusion, poly, contacts and first metal only; the assembly adds the rest
 MAGIC_OPTIONS = ("guard 0 doports 0 full_metal 0 viasrc 0 viadrn 0 viagate 0 "
@@ -105,7 +102,7 @@ def check_device(path, device, limits, grid):
         raise DeviceError(f"{where} has L {device['l']} um; the kit takes {kind['l_min']} to {kind['l_max']} um")
     if abs(finger / grid - round(finger / grid)) > 1e-6 or abs(device["l"] / grid - round(device["l"] / grid)) > 1e-6:
         raise DeviceError(f"{where}: W a finger ({finger:g} um) and L ({device['l']} um) must be whole "
-                          f"{grid} um steps")
+                          f"steps of the manufacturing grid, which the row template gives as {grid} um ([rules] grid)")
 
 
 def finger_width(device):
@@ -162,11 +159,10 @@ def run_magic(devices, folder):
     log = folder / "magic.log"
     with open(log, "w") as out:
         try:
-            result = subprocess.run([MAGIC, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
-                                    stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                    cwd=folder, timeout=HANG_GUARD)
-        except subprocess.TimeoutExpired:
-            raise DeviceError(f"Magic ran past {HANG_GUARD} s, far beyond its usual few seconds; see {log}") from None
+            result = hung.run([MAGIC, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)], "Magic", log,
+                              stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, cwd=folder)
+        except hung.HungTool as error:
+            raise DeviceError(str(error)) from None
     messages = generator_messages(log)
 
     # a size that the generator changed would give a device other than the one in the schematic
@@ -221,10 +217,10 @@ def run_klayout(devices, folder):
     log = folder / "klayout.log"
     with open(log, "w") as out:
         try:
-            result = subprocess.run([KLAYOUT, "-zz", "-r", str(script)], stdout=out, stderr=subprocess.STDOUT,
-                                    stdin=subprocess.DEVNULL, env=env, cwd=folder, timeout=HANG_GUARD)
-        except subprocess.TimeoutExpired:
-            raise DeviceError(f"KLayout ran past {HANG_GUARD} s, far beyond its usual few seconds; see {log}") from None
+            result = hung.run([KLAYOUT, "-zz", "-r", str(script)], "KLayout", log, stdout=out,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env, cwd=folder)
+        except hung.HungTool as error:
+            raise DeviceError(str(error)) from None
     drawn = {device["name"]: folder / f"{device['name']}.gds" for device in devices}
     missing = [name for name, path in drawn.items() if not path.is_file()]
     if result.returncode != 0 or missing:

@@ -52,13 +52,6 @@ LAYERS = {
 RULE_FAMILIES = (("Act_",), ("Gat_",), ("Cnt_",), ("M1_",), ("M2_", "Mn_"), ("V1_",), ("pSD_",), ("NW_",))
 RULE_NAMES = ("grid",)
 
-REQUIRED = (
-    "sources", "cell", "layers", "rails.VSS", "rails.VDD", "nwell", "psd.pmos", "psd.tap",
-    "taps.VSS", "taps.VDD", "devices.nmos", "devices.pmos", "devices.gate", "pins",
-    "tracks.lef.metal1", "tracks.lef.metal2", "tracks.lef.via1",
-    "tracks.make_tracks.metal1", "tracks.make_tracks.metal2", "rules", "rule_units", "models",
-)
-
 # devices that the generator draws, with the kit's PCell parameter prefix
 DRAWN_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
@@ -864,8 +857,152 @@ def write(template, out):
     return text
 
 
+# Loading
+
+REGENERATE_HINT = f"regenerate it with python -m {GENERATOR}"
+
+# Compare lengths within a picometre, because products such as 3 x 0.48 are not exact in binary.
+TOLERANCE = 1e-6
+
+
+class Kind:
+    def __init__(self, name, test):
+        self.name = name
+        self.test = test
+
+
+class Named:
+    """A section whose keys come from the kit, all of one kind."""
+
+    def __init__(self, kind, required):
+        self.kind = kind
+        self.required = required
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def is_whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def list_of(kind, name, count=None):
+    def test(value):
+        return (isinstance(value, list) and (count is None or len(value) == count)
+                and all(kind.test(item) for item in value))
+    return Kind(name, test)
+
+
+NUMBER = Kind("a finite number", is_number)
+WHOLE = Kind("a whole number", is_whole)
+TEXT = Kind("a string", lambda value: isinstance(value, str))
+FLAG = Kind("true or false", lambda value: isinstance(value, bool))
+PAIR = list_of(WHOLE, "a list of two whole numbers", 2)
+NUMBERS = list_of(NUMBER, "a list of finite numbers")
+TEXTS = list_of(TEXT, "a list of strings")
+
+BOX = {"x0": NUMBER, "x1": NUMBER, "y0": NUMBER, "y1": NUMBER}
+IMPLANT = {"y0": NUMBER, "y1": NUMBER, "extension_left": NUMBER, "extension_right": NUMBER}
+RAIL = {"edge": TEXT, **BOX, "width": NUMBER, "centre": NUMBER}
+TAP = {"kind": TEXT, **IMPLANT, "contact_size": NUMBER, "contact_y0": NUMBER, "contact_y1": NUMBER,
+       "contact_x": NUMBERS, "contact_pitch": NUMBER, "contact_offset": NUMBER}
+ROUTING = {"direction": TEXT, "pitch": NUMBER, "offset": NUMBER, "width": NUMBER}
+ROUTER = {"x_pitch": NUMBER, "x_offset": NUMBER, "y_pitch": NUMBER, "y_offset": NUMBER}
+LIMITS = {"finger_w_min": NUMBER, "finger_w_max": NUMBER, "l_min": NUMBER, "l_max": NUMBER, "nf_max": WHOLE}
+
+# List every section and key that generate() writes, with the kind of its value
+SHAPE = {
+    "sources": dict.fromkeys([*KIT_FILES, "cell"], TEXT),
+    "cell": {"name": TEXT, "dbu": NUMBER, "height": NUMBER, "width": NUMBER, "sites": WHOLE,
+             "boundary": list_of(NUMBER, "a list of four finite numbers", 4), "site": TEXT,
+             "site_width": NUMBER, "site_height": NUMBER, "site_lef": TEXT},
+    "layers": dict.fromkeys(LAYERS, PAIR),
+    "rails": {"VSS": RAIL, "VDD": RAIL},
+    "nwell": {**IMPLANT, "kit_cells": WHOLE, "kit_y0_min": NUMBER, "kit_y0_min_cell": TEXT, "kit_y0_max": NUMBER},
+    "psd": {"pmos": IMPLANT, "tap": IMPLANT},
+    "taps": {"VSS": TAP, "VDD": TAP},
+    "devices": {
+        "nmos": {"in_nwell": FLAG, **BOX},
+        "pmos": {"in_nwell": FLAG, **BOX},
+        "gate": {**BOX, "length": NUMBER, "endcap_nmos": NUMBER, "endcap_pmos": NUMBER},
+    },
+    "pins": {"layer": PAIR, "text_layer": PAIR, "boundary_layer": PAIR, "text_size": NUMBER, "names": TEXTS},
+    "tracks": {
+        "lef": {"database_microns": WHOLE, "manufacturing_grid": NUMBER, "metal1": ROUTING, "metal2": ROUTING,
+                "via1": {"cut_width": NUMBER, "cut_height": NUMBER, "cut_source": TEXT}},
+        "make_tracks": {"metal1": ROUTER, "metal2": ROUTER},
+    },
+    "rules": Named(NUMBER, RULE_NAMES),
+    "rule_units": {"area_um2": TEXTS},
+    "models": {"mos": TEXTS, **dict.fromkeys(DRAWN_MODELS, LIMITS)},
+}
+
+
+def shown(value):
+    if isinstance(value, str):
+        return f"the string {json.dumps(value)}"
+    if isinstance(value, dict):
+        return "a table"
+    if isinstance(value, float) and not math.isfinite(value):
+        return str(value)
+    try:
+        return format_value(value, "")
+    except TemplateError:
+        return repr(value)
+
+
+def check_section(path, table, shape, section=""):
+    for key, kind in shape.items():
+        name = f"{section}.{key}" if section else key
+        if isinstance(kind, (dict, Named)):
+            if key not in table:
+                raise TemplateError(f"{path} has no [{name}] section; {REGENERATE_HINT}")
+            if not isinstance(table[key], dict):
+                raise TemplateError(f"{path}: [{name}] is {shown(table[key])}, expected a section; {REGENERATE_HINT}")
+            if isinstance(kind, Named):
+                kind = dict.fromkeys([*kind.required, *table[key]], kind.kind)
+            check_section(path, table[key], kind, name)
+        elif key not in table:
+            raise TemplateError(f"{path}: [{section}] has no key {key}; {REGENERATE_HINT}")
+        elif not kind.test(table[key]):
+            raise TemplateError(
+                f"{path}: [{section}] {key} is {shown(table[key])}, expected {kind.name}; {REGENERATE_HINT}")
+
+    for key in sorted(set(table) - set(shape)):
+        place = f"[{section}] has key" if section else "the top level has"
+        raise TemplateError(f"{path}: {place} {key}, which {GENERATOR} does not write; {REGENERATE_HINT}")
+
+
+def agree(path, what, value, other, expected, reason):
+    if abs(value - expected) > TOLERANCE:
+        raise TemplateError(
+            f"{path}: {what} is {value:g} um but {other} is {expected:g} um; {reason}; {REGENERATE_HINT}")
+
+
+def check_agreement(path, data):
+    cell, rails = data["cell"], data["rails"]
+    agree(path, "[rules] grid", data["rules"]["grid"], "[tracks.lef] manufacturing_grid",
+          data["tracks"]["lef"]["manufacturing_grid"], "both are the kit's manufacturing grid")
+    agree(path, "[cell] height", cell["height"], "[cell] site_height", cell["site_height"],
+          "a cell is one site tall")
+    agree(path, "[cell] width", cell["width"], "[cell] sites times site_width", cell["sites"] * cell["site_width"],
+          "a cell spans exactly its sites")
+
+    expected = [0.0, 0.0, cell["width"], cell["height"]]
+    if any(abs(value - corner) > TOLERANCE for value, corner in zip(cell["boundary"], expected)):
+        raise TemplateError(
+            f"{path}: [cell] boundary is {shown(cell['boundary'])} but [cell] width and height give "
+            f"[0, 0, {cell['width']:g}, {cell['height']:g}]; {REGENERATE_HINT}")
+
+    agree(path, "[rails.VSS] centre", rails["VSS"]["centre"], "the cell's bottom edge", 0.0,
+          "the VSS rail is centred on the bottom edge")
+    agree(path, "[rails.VDD] centre", rails["VDD"]["centre"], "[cell] height", cell["height"],
+          "the VDD rail is centred on the top edge")
+
+
 def load(path="tech/template.toml"):
-    """Read the generated template and check its header and sections."""
+    """Read the generated template and check its header, the kind of every value and their agreement."""
     path = Path(path)
     if not path.is_file():
         raise TemplateError(f"template not found: {path}; run python -m {GENERATOR}")
@@ -882,12 +1019,8 @@ def load(path="tech/template.toml"):
     except tomllib.TOMLDecodeError as error:
         raise TemplateError(f"cannot parse template {path}: {error}") from None
 
-    for section in REQUIRED:
-        table = data
-        for part in section.split("."):
-            if not isinstance(table, dict) or part not in table:
-                raise TemplateError(f"{path} has no [{section}] section; regenerate it with python -m {GENERATOR}")
-            table = table[part]
+    check_section(path, data, SHAPE)
+    check_agreement(path, data)
     return data
 
 

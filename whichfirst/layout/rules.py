@@ -7,6 +7,12 @@ class LayoutError(RuntimeError):
     pass
 
 
+def finite(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LayoutError(f"the template gives {what} as {value!r}, not a finite number")
+    return value
+
+
 class Rules:
     """Rule values of the template in database units; area rules in square database units."""
 
@@ -15,8 +21,8 @@ class Rules:
         self.table = tech["rules"]
         self.areas = set(tech["rule_units"]["area_um2"])
 
-    def to_dbu(self, microns):
-        return int(round(microns / self.dbu))
+    def to_dbu(self, microns, what="a length"):
+        return int(round(finite(microns, what) / self.dbu))
 
     def __getattr__(self, name):
         if name.startswith("__") or name in ("table", "areas", "dbu"):
@@ -26,8 +32,8 @@ class Rules:
         except KeyError:
             raise LayoutError(f"the template has no rule {name}") from None
         if name in self.areas:
-            return int(round(value / self.dbu ** 2))
-        return self.to_dbu(value)
+            return int(round(finite(value, f"rule {name}") / self.dbu ** 2))
+        return self.to_dbu(value, f"rule {name}")
 
     def snap_up(self, value):
         return -(-value // self.grid) * self.grid
