@@ -119,9 +119,23 @@ class Reader:
         self.nets = {net for device in self.devices.values() for net in (device["d"], device["g"], device["s"])}
         self.nets |= set(schematic["ports"])
         self.levels_named = []
+        self.schematic_path = Path(path).parent / f"{Path(path).parent.name}.cdl"
 
     def fail(self, key, problem):
         raise RecipeError(f"{self.path}: {key}: {problem}")
+
+    def respelt(self, name, known, named=True):
+        """Words that give the schematic's spelling of a name that differs from it only in case, or nothing."""
+        if not isinstance(name, str):
+            return ""
+        other = next((other for other in sorted(known) if other != name and other.lower() == name.lower()), None)
+        if other is None:
+            return ""
+        return f", which spells it {other}" if named else f", which the schematic {self.schematic_path} spells {other}"
+
+    def absent(self, key, what, name, known):
+        shown = name if isinstance(name, str) else repr(name)
+        self.fail(key, f"{what} {shown} is not in the schematic {self.schematic_path}{self.respelt(name, known)}")
 
     def finger(self, key, reference):
         if not isinstance(reference, str):
@@ -132,11 +146,11 @@ class Reader:
         if device is not None and device["nf"] > 1:
             self.fail(key, f"{reference} has {device['nf']} fingers; name one of them as "
                            f"{reference.split('.')[0]}.0 to {reference.split('.')[0]}.{device['nf'] - 1}")
-        self.fail(key, f"device {reference} is not in the schematic")
+        self.absent(key, "device", reference, set(self.fingers) | set(self.devices))
 
     def net(self, key, name):
         if not isinstance(name, str) or name not in self.nets:
-            self.fail(key, f"net {name!r} is not in the schematic")
+            self.absent(key, "net", name, self.nets)
         return name
 
     def level(self, key, value, what):
@@ -160,6 +174,8 @@ class Reader:
         self.pin_slots = []
         for position, entry in enumerate(value):
             if isinstance(entry, PIN):
+                if any(entry.port in ports for ports, _ in self.pin_slots):
+                    self.fail("COLUMNS", f"{entry!r} stands twice; each pin takes one slot")
                 if columns and (not ends or ends[-1] != len(columns)):
                     ends.append(len(columns))
                 if self.pin_slots and self.pin_slots[-1][1] == len(columns):
@@ -313,7 +329,8 @@ class Reader:
         pins = {}
         for port, reference in value.items():
             if port not in self.schematic["ports"] or port in SUPPLIES:
-                self.fail("PINS", f"{port!r} is not a signal port of the schematic")
+                self.fail("PINS", f"{port!r} is not a signal port of the schematic {self.schematic_path}"
+                                  f"{self.respelt(port, self.schematic['ports'])}")
             up = False
             if isinstance(reference, (list, tuple)) and len(reference) == 2 and reference[0] == "slot":
                 slot = next((column for ports, column in self.pin_slots if port in ports), None)
@@ -380,7 +397,8 @@ class Reader:
             finger = self.finger("LEFT", reference)
             device = self.device_of(finger)
             if net not in (device["s"], device["d"]):
-                self.fail("LEFT", f"{net!r} is neither the source nor the drain of {finger}")
+                self.fail("LEFT", f"{net!r} is neither the source nor the drain of {finger}"
+                                  f"{self.respelt(net, (device['s'], device['d']), False)}")
             left[finger] = net
         return left
 
