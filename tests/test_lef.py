@@ -299,6 +299,128 @@ def test_rail_short_of_cell_edge(tmp_path, kit):
     fails(tmp_path, kit, shapes, r"VDD pin shapes do not span the cell along its top edge")
 
 
+# Cell outline
+
+EDGE_SHAPES = {
+    "left": ((0, 1500, 190, 1690), (-1, 1500, 189, 1690)),
+    "right": ((3170, 1500, 3360, 1690), (3171, 1500, 3361, 1690)),
+    "bottom": ((1800, -220, 1990, -30), (1800, -221, 1990, -31)),
+    "top": ((1800, 3810, 1990, 4000), (1800, 3811, 1990, 4001)),
+}
+EDGE_LIMITS = {
+    "left": r"\(-0.001, 1.5\) to \(0.189, 1.69\) um reaches past the left side at x 0 um",
+    "right": r"\(3.171, 1.5\) to \(3.361, 1.69\) um reaches past the right side at x 3.36 um",
+    "bottom": r"\(1.8, -0.221\) to \(1.99, -0.031\) um reaches past the outer edge of the VSS rail at y -0.22 um",
+    "top": r"\(1.8, 3.811\) to \(1.99, 4.001\) um reaches past the outer edge of the VDD rail at y 4 um",
+}
+
+
+def garbled(kit, path, value):
+    """Copy of the template with the key at path set to value, or deleted for None."""
+    broken = copy.deepcopy(kit)
+    table = broken
+    for key in path[:-1]:
+        table = table[key]
+    if value is None:
+        del table[path[-1]]
+    else:
+        table[path[-1]] = value
+    return broken
+
+
+def refused(tmp_path, kit, shapes, message):
+    with pytest.raises(LefError) as caught:
+        build(tmp_path, kit, shapes, report=print)
+    print(caught.value)
+    gds = re.escape(str(tmp_path / "whf_test_1.gds"))
+    assert re.fullmatch(rf"whf_test_1: {gds}: {message}", str(caught.value))
+    assert not (tmp_path / "lef" / "whf_test_1.lef").exists()
+
+
+def written(text, layer):
+    """Union of the PIN and OBS rectangles on layer."""
+    sections = list(blocks(text, r"PIN \S+", r"END \S+").values()) + list(blocks(text, "OBS", "END").values())
+    region = db.Region()
+    for lines in sections:
+        region += region_of(layer_rects(lines).get(layer, []))
+    return region.merged()
+
+
+def test_read_rail_edges(kit):
+    edges = lef.read_setup(kit).edges
+    print(edges)
+    assert edges == {"bottom": ("VSS", -220), "top": ("VDD", 4000)}
+
+
+@pytest.mark.parametrize("trim, message", [
+    (False, r"VSS rail on Metal1 pin at \(0, -0.22\) to \(3.36, 0.22\) um runs past the right side at x 2.88 um"),
+    (True, r"Metal1 shape at \(2.6, 0.9\) to \(2.9, 2.1\) um reaches past the right side at x 2.88 um"),
+], ids=["rails drawn", "rails trimmed"])
+def test_boundary_one_site_short(tmp_path, kit, trim, message):
+    shapes = exit_shapes()
+    shapes["prBoundary"] = [(0, 0, 2880, 3780)]
+    if trim:
+        for layer in ("Metal1", "Metal1_pin"):
+            shapes[layer][:2] = [(0, -220, 2880, 220), (0, 3560, 2880, 4000)]
+    refused(tmp_path, kit, shapes, message + r"; the prBoundary is \(0, 0\) to \(2.88, 3.78\) um")
+
+
+@pytest.mark.parametrize("layer", ["Metal1", "Via1", "Metal2"])
+@pytest.mark.parametrize("side", list(EDGE_SHAPES))
+def test_shape_at_cell_edge(tmp_path, kit, layer, side):
+    shapes = exit_shapes()
+    shape = EDGE_SHAPES[side][0]
+    shapes[layer].append(shape)
+    text, _ = build(tmp_path, kit, shapes)
+    print(layer, side, "written")
+    assert "  SIZE 3.36 BY 3.78 ;" in text.splitlines()
+    assert (db.Region(db.Box(*shape)) - written(text, layer)).is_empty()
+
+
+@pytest.mark.parametrize("layer", ["Metal1", "Via1", "Metal2"])
+@pytest.mark.parametrize("side", list(EDGE_SHAPES))
+def test_shape_past_cell_edge(tmp_path, kit, layer, side):
+    shapes = exit_shapes()
+    shapes[layer].append(EDGE_SHAPES[side][1])
+    refused(tmp_path, kit, shapes,
+            rf"{layer} shape at {EDGE_LIMITS[side]}; the prBoundary is \(0, 0\) to \(3.36, 3.78\) um")
+
+
+@pytest.mark.parametrize("rail", ["VSS", "VDD"])
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_rail_past_cell_side(tmp_path, kit, rail, side):
+    index, bottom, top = {"VSS": (0, -220, 220), "VDD": (1, 3560, 4000)}[rail]
+    left, right, limit = {"left": (-1, 3360, "0"), "right": (0, 3361, "3.36")}[side]
+    shapes = exit_shapes()
+    for layer in ("Metal1", "Metal1_pin"):
+        shapes[layer][index] = (left, bottom, right, top)
+    spot = rf"\({left / 1000:g}, {bottom / 1000:g}\) to \({right / 1000:g}, {top / 1000:g}\) um"
+    refused(tmp_path, kit, shapes, rf"{rail} rail on Metal1 pin at {spot} runs past the {side} side at x {limit} um; "
+                                   rf"the prBoundary is \(0, 0\) to \(3.36, 3.78\) um")
+
+
+def test_rail_at_cell_sides(tmp_path, kit):
+    text, _ = build(tmp_path, kit, exit_shapes())
+    pins = blocks(text, r"PIN \S+", r"END (A|Y|VDD|VSS)")
+    print(pins["PIN VSS"], pins["PIN VDD"])
+    assert rects(pins["PIN VSS"]) == [("0", "-0.22", "3.36", "0.22")]
+    assert rects(pins["PIN VDD"]) == [("0", "3.56", "3.36", "4")]
+
+
+@pytest.mark.parametrize("path, value, match", [
+    (("rails", "VDD"), None, r"template has no rail on the top edge"),
+    (("rails", "VSS"), None, r"template has no rail on the bottom edge"),
+    (("rails", "VDD", "edge"), "bottom", r"template puts rails VSS and VDD on the bottom edge"),
+    (("rails", "VSS", "y0"), None, r"template lacks 'y0'"),
+    (("rails", "VDD", "y1"), None, r"template lacks 'y1'"),
+    (("rails", "VSS", "y0"), -0.2205, r"rail VSS y0 of -0.2205 um is off the 0.001 um database grid"),
+])
+def test_garbled_rail_template(kit, path, value, match):
+    with pytest.raises(LefError, match=match) as caught:
+        lef.read_setup(garbled(kit, path, value))
+    print(caught.value)
+
+
 def test_missing_cdl(tmp_path, kit):
     gds = write_gds(tmp_path / "whf_test_1.gds", kit, good_shapes())
     with pytest.raises(LefError, match=r"whf_test_1: schematic .*absent\.cdl not found"):
@@ -334,8 +456,17 @@ def bar_shapes(rule, top_short=0, bar="A"):
 
 
 def test_pin_with_two_access_points(tmp_path, kit, rule):
-    text, _ = build(tmp_path, kit, bar_shapes(rule))
-    assert "PIN A" in text
+    shapes = bar_shapes(rule)
+    bar = shapes["Metal1_pin"][2]
+    print("bar", bar, "tracks", lef.access_tracks(boxes(bar), rule))
+    assert bar == (200, 815, 490, 1585)
+    assert lef.access_tracks(boxes(bar), rule) == [960, 1440]
+
+    text, _ = build(tmp_path, kit, shapes)
+    pin = blocks(text, r"PIN \S+", r"END (A|Y|VDD|VSS)")["PIN A"]
+    print("\n".join(pin))
+    assert pin.count("PORT") == 1
+    assert rects(pin) == [("0.2", "0.815", "0.49", "1.585")]
 
 
 @pytest.mark.parametrize("short", ["A", "Y"])
@@ -509,16 +640,21 @@ def test_exits_least_phase(tmp_path, kit, exits, left_edge, right_edge, phase, e
           rf"pin A has no free Metal2 exit in the track phase {phase} um;.* \({' '.join(map(str, expected))} exits")
 
 
-def test_exits_up_or_down(tmp_path, kit, exits):
-    above, below = (0, 2800, 3360, 3000), (0, 400, 3360, 600)
+@pytest.mark.parametrize("above, below, nearest", [
+    ((0, 2800, 3360, 3000), (0, 400, 3360, 600), r"\(0, 0.4\) to \(3.36, 0.6\)"),
+    ((0, 2400, 3360, 2600), (0, 0, 3360, 200), r"\(0, 2.4\) to \(3.36, 2.6\)"),
+], ids=["below nearer", "above nearer"])
+def test_exits_up_or_down(tmp_path, kit, exits, above, below, nearest):
+    # Pin A spans y 0.9 to 2.1 um, so one shape stands 0.3 um off and the other 0.7 um.
     open_counts = counts(PIN_A, exits)
     assert counts(PIN_A, exits, [above]) == open_counts
     assert counts(PIN_A, exits, [below]) == open_counts
     assert counts(PIN_A, exits, [above, below]) == [0] * 7
     build(tmp_path, kit, exit_shapes([above]))
+    build(tmp_path, kit, exit_shapes([below]))
     fails(tmp_path, kit, exit_shapes([above, below]),
           r"pin A has no free Metal2 exit in the track phase 0 um; the nearest shape in the way is "
-          r"Metal2 at \(0, 0.4\) to \(3.36, 0.6\) um")
+          rf"Metal2 at {nearest} um")
 
 
 def test_exits_via1_space(exits):
@@ -555,16 +691,8 @@ def test_cli_fails_on_blocked_pin(tmp_path, kit):
     (("rules", "Mn_b"), None, r"template lacks 'Mn_b'"),
 ])
 def test_garbled_exit_template(kit, path, value, match):
-    broken = copy.deepcopy(kit)
-    table = broken
-    for key in path[:-1]:
-        table = table[key]
-    if value is None:
-        del table[path[-1]]
-    else:
-        table[path[-1]] = value
     with pytest.raises(LefError, match=match) as caught:
-        lef.read_setup(broken)
+        lef.read_setup(garbled(kit, path, value))
     print(caught.value)
 
 

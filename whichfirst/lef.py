@@ -60,6 +60,7 @@ class Setup:
     site_width: int
     layers: dict
     rails: dict
+    edges: dict
     access: AccessRule
     exits: ExitRule
 
@@ -92,10 +93,21 @@ def read_setup(template):
                   for name in ("prBoundary", "Metal1", "Metal1_pin", "Metal1_text", "Via1", "Metal2",
                                "Metal2_pin", "Metal2_text")}
         rails = {}
+        edges = {}
         for name, rail in template["rails"].items():
-            if rail["edge"] not in RAIL_USES:
-                raise LefError(f"template puts rail {name} on edge {rail['edge']!r}, expected top or bottom")
-            rails[name] = RAIL_USES[rail["edge"]]
+            edge = rail["edge"]
+            if edge not in RAIL_USES:
+                raise LefError(f"template puts rail {name} on edge {edge!r}, expected top or bottom")
+            if edge in edges:
+                raise LefError(f"template puts rails {edges[edge][0]} and {name} on the {edge} edge")
+            rails[name] = RAIL_USES[edge]
+
+            # Keep the outer edge
+            key = "y0" if edge == "bottom" else "y1"
+            edges[edge] = (name, steps(rail[key], dbu, f"rail {name} {key}"))
+        for edge in RAIL_USES:
+            if edge not in edges:
+                raise LefError(f"template has no rail on the {edge} edge")
 
         access = AccessRule(
             landing=steps(rules["V1_a"], dbu, "V1_a") + 2 * steps(rules["V1_c1"], dbu, "V1_c1"),
@@ -121,7 +133,7 @@ def read_setup(template):
             grid=access.grid,
         )
         return Setup(dbu=dbu, height=steps(cell["height"], dbu, "cell height"), site=cell["site"],
-                     site_width=exits.site, layers=layers, rails=rails, access=access, exits=exits)
+                     site_width=exits.site, layers=layers, rails=rails, edges=edges, access=access, exits=exits)
     except (KeyError, TypeError) as error:
         raise LefError(f"template lacks {error}; regenerate it with python -m whichfirst.template") from None
 
@@ -230,7 +242,7 @@ def label_pins(pins, labels, directions, where, um):
     return shapes
 
 
-def check_rails(shapes, setup, box, where):
+def check_rails(shapes, setup, box, where, um):
     for name, use in setup.rails.items():
         if name not in shapes:
             raise LefError(f"{where}: no {name} rail pin")
@@ -238,6 +250,38 @@ def check_rails(shapes, setup, box, where):
         if not (db.Region(edge) - shapes[name]).is_empty():
             raise LefError(f"{where}: {name} pin shapes do not span the cell along its "
                            f"{'top' if use == 'POWER' else 'bottom'} edge")
+
+        # Keep the rail within the sides
+        for polygon in shapes[name].each():
+            bounds = polygon.bbox()
+            if bounds.left < box.left or bounds.right > box.right:
+                side, x = ("left", box.left) if bounds.left < box.left else ("right", box.right)
+                raise LefError(f"{where}: {name} rail on Metal1 pin at {spot(bounds, um)} runs past the {side} side "
+                               f"at x {um(x)} um; the prBoundary is {spot(box, um)}")
+
+
+def check_reach(layout, top, setup, box, where, um):
+    """Refuse Metal1, Via1 and Metal2 past the prBoundary's sides or the rails' outer edges."""
+    (low_rail, low), (high_rail, high) = setup.edges["bottom"], setup.edges["top"]
+    allowed = db.Box(box.left, box.bottom + low, box.right, box.bottom + high)
+    for name in ("Metal1", "Via1", "Metal2"):
+        index = layout.find_layer(*setup.layers[name])
+        if index is None:
+            continue
+        drawn = [polygon.bbox() for polygon in db.Region(top.begin_shapes_rec(index)).each()]
+        for shape in sorted(drawn, key=lambda item: (item.left, item.bottom, item.right, item.top)):
+            if shape.left < allowed.left:
+                limit = f"the left side at x {um(allowed.left)} um"
+            elif shape.right > allowed.right:
+                limit = f"the right side at x {um(allowed.right)} um"
+            elif shape.bottom < allowed.bottom:
+                limit = f"the outer edge of the {low_rail} rail at y {um(allowed.bottom)} um"
+            elif shape.top > allowed.top:
+                limit = f"the outer edge of the {high_rail} rail at y {um(allowed.top)} um"
+            else:
+                continue
+            raise LefError(f"{where}: {name} shape at {spot(shape, um)} reaches past {limit}; "
+                           f"the prBoundary is {spot(box, um)}")
 
 
 # Access points
@@ -506,7 +550,8 @@ def write_lef(gds_path, cell, cdl_path, out_path, template, report=None):
 
     # Match pins to labels
     shapes = label_pins(pins, labels, directions, where, um)
-    check_rails(shapes, setup, box, where)
+    check_rails(shapes, setup, box, where, um)
+    check_reach(layout, top, setup, box, where, um)
     stray = pins - metal1
     if not stray.is_empty():
         raise LefError(f"{where}: Metal1 pin shape at {spot(stray.bbox(), um)} has no Metal1 drawing under it")
