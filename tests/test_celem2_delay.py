@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from benches.celem2_delay import signoff_bench as bench
-from whichfirst import kitlib, spice
+from whichfirst import hung, kitlib, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "celem2_delay" / "signoff_bench.py"
@@ -286,7 +286,7 @@ def test_help_runs_nothing(tmp_path):
     environment = dict(os.environ, PATH=f"{tools}{os.pathsep}{os.environ['PATH']}",
                        SIGNOFF_DIR=str(run_folder), PYTHONPATH=str(ROOT))
     completed = subprocess.run([sys.executable, str(SCRIPT), "--help"], env=environment,
-                               cwd=tmp_path, capture_output=True, text=True, timeout=60)
+                               cwd=tmp_path, capture_output=True, text=True, timeout=hung.GUARD)
     print(completed.stdout)
     assert completed.returncode == 0, completed.stderr
     assert completed.stdout.startswith("usage:")

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from whichfirst import cdl, spice
+from whichfirst import cdl, hung, spice
 
 REPO = Path(__file__).resolve().parents[1]
 RUNNER = REPO / "benches" / "celem2_static" / "run.py"
@@ -156,7 +156,7 @@ def test_help_runs_nothing(tmp_path):
     for options in ([], ["--schematic"], ["--netlist", str(REPO / CDL_PATH), "--corner", "tt",
                                           "--out", str(tmp_path / "fault_run")]):
         completed = subprocess.run([sys.executable, str(script), *options, "--help"],
-                                   env=environ, capture_output=True, text=True, timeout=60)
+                                   env=environ, capture_output=True, text=True, timeout=hung.GUARD)
         print(completed.stdout)
         assert completed.returncode == 0, completed.stderr
         assert completed.stdout.startswith("usage:")

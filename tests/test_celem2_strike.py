@@ -13,7 +13,7 @@ import pytest
 from benches.celem2_strike import run as study
 from benches.celem2_strike import signoff_bench as bench
 from benches.celem2_strike import strike
-from whichfirst import spice
+from whichfirst import hung, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds" / "whf_celem2_1.gds"
@@ -368,7 +368,7 @@ def test_help_runs_nothing(bare_bench, script):
     root, environ, mark, run_folder = bare_bench
     path = root / "benches" / "celem2_strike" / script
     completed = subprocess.run([sys.executable, str(path), "--help"], env=environ,
-                               capture_output=True, text=True, timeout=60)
+                               capture_output=True, text=True, timeout=hung.GUARD)
     print(completed.stdout)
     assert completed.returncode == 0, completed.stderr
     assert completed.stdout.startswith("usage:")
@@ -381,7 +381,7 @@ def test_import_runs_nothing(bare_bench, script):
     root, environ, mark, run_folder = bare_bench
     path = root / "benches" / "celem2_strike" / script
     completed = subprocess.run([sys.executable, "-c", LOAD, str(path)], env=environ,
-                               capture_output=True, text=True, timeout=60)
+                               capture_output=True, text=True, timeout=hung.GUARD)
     assert completed.returncode == 0, completed.stderr
     assert completed.stdout == ""
     assert_ran_nothing(root, mark, run_folder)

@@ -6,6 +6,8 @@ import sys
 
 import pytest
 
+from whichfirst import hung
+
 MODULES = ["template", "devices", "layout", "lef", "cdl", "kitlvs", "recipe", "budget"]
 
 
@@ -13,7 +15,7 @@ MODULES = ["template", "devices", "layout", "lef", "cdl", "kitlvs", "recipe", "b
 def test_module_answers_help(module, root, tmp_path):
     env = dict(os.environ, PYTHONPATH=str(root))
     result = subprocess.run([sys.executable, "-m", f"whichfirst.{module}", "--help"], cwd=tmp_path, env=env,
-                            capture_output=True, text=True, timeout=60)
+                            capture_output=True, text=True, timeout=hung.GUARD)
     print(result.stdout, result.stderr)
     assert result.returncode == 0
     assert result.stdout.startswith("usage:")

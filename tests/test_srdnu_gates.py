@@ -264,13 +264,50 @@ def schematic():
 
 # Cell as drawn
 
-def test_gate_table_covers_the_prelatch():
-    outputs = [row[1] for row in GATES]
-    assert sorted(outputs) == sorted(f"{prefix}Q{k}" for prefix in ("", "N") for k in range(1, 5))
-    for gate, output, drive, pmos_feedback, nmos_feedback in GATES:
-        print(f"{gate}: {output} from {drive}, PMOS feedback {pmos_feedback}, NMOS feedback {nmos_feedback}")
-        assert pmos_feedback in outputs and nmos_feedback in outputs
-        assert pmos_feedback != nmos_feedback
+def driven_nodes(schematic):
+    """{node: set or reset input} of every node that a PMOS gated by S_N or R_N pulls up, read from the schematic."""
+    found = {}
+    for device in schematic["devices"].values():
+        if is_pmos(device) and device["g"] in ("S_N", "R_N") and "VDD" in (device["s"], device["d"]):
+            found.setdefault(other_end(device, "VDD"), set()).add(device["g"])
+    return found
+
+
+def table_problems(schematic):
+    """Problems unless the gate table names exactly the pre-latch nodes of the schematic and their inputs."""
+    table = {output: drive for _, output, drive, _, _ in GATES}
+    problems = []
+    for node, drives in sorted(driven_nodes(schematic).items()):
+        if node not in table:
+            problems.append(f"{node} is pulled up by {' and '.join(sorted(drives))} but has no row in the table")
+        elif drives != {table[node]}:
+            problems.append(f"{node} is pulled up by {' and '.join(sorted(drives))}, the table says {table[node]}")
+    for node in sorted(set(table) - set(driven_nodes(schematic))):
+        problems.append(f"{node} has a row in the table but no PMOS gated by S_N or R_N")
+    outputs = set(table)
+    for gate, output, _, pmos_feedback, nmos_feedback in GATES:
+        if pmos_feedback not in outputs or nmos_feedback not in outputs or pmos_feedback == nmos_feedback:
+            problems.append(f"{gate}: feedback {pmos_feedback} and {nmos_feedback} are not two pre-latch nodes")
+    return problems
+
+
+def test_gate_table_covers_the_prelatch(schematic):
+    for node, drives in sorted(driven_nodes(schematic).items()):
+        print(f"{node}: pulled up by {' and '.join(sorted(drives))}")
+    assert sorted(driven_nodes(schematic)) == sorted(f"{prefix}Q{k}" for prefix in ("", "N") for k in range(1, 5))
+    assert table_problems(schematic) == []
+
+
+@pytest.mark.parametrize("changes, problem", [
+    ({"MP2S": {"g": "R_N"}}, "Q1 is pulled up by R_N, the table says S_N"),
+    ({"MPX": {"d": "CN", "g": "S_N", "s": "VDD", "b": "VDD", "type": "sg13_lv_pmos"}},
+     "CN is pulled up by S_N but has no row in the table"),
+    ({"MP7S": None}, "NQ4 has a row in the table but no PMOS gated by S_N or R_N"),
+])
+def test_gate_table_check_sees_the_schematic(schematic, changes, problem):
+    problems = table_problems(edited(schematic, changes))
+    print(problems)
+    assert problem in problems
 
 
 @pytest.mark.parametrize("row", GATES, ids=[row[0] for row in GATES])

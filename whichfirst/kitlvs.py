@@ -10,6 +10,8 @@ from typing import NamedTuple
 
 import klayout.db as db
 
+from whichfirst import hung
+
 MATCHED = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
 
 
@@ -53,8 +55,11 @@ def run(cell, gds, netlist, folder, python=None):
                f"--run_dir={folder}", f"--topcell={cell}", "--run_mode=deep"]
     log = folder / "run.out"
     with open(log, "w") as out:
-        subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                       cwd=folder, timeout=900)
+        try:
+            hung.run(command, "the kit's LVS", log, stdout=out, stderr=subprocess.STDOUT,
+                     stdin=subprocess.DEVNULL, cwd=folder)
+        except hung.HungTool as error:
+            raise KitLvsError(f"{cell}: {error}") from None
     database = folder / f"{cell}.lvsdb"
     if not database.is_file():
         raise KitLvsError(f"{cell}: the kit's LVS wrote no {database.name}; see {log}")
