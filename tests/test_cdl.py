@@ -226,13 +226,17 @@ def test_main_refuses_a_bad_line(case, name, problem, tmp_path, capsys):
     assert not out.exists()
 
 
+def run_command(root, cwd, *arguments):
+    """python -m whichfirst.cdl with the tree's package, as a user runs it."""
+    return subprocess.run([sys.executable, "-m", "whichfirst.cdl", *arguments], capture_output=True, text=True,
+                          cwd=cwd, env=os.environ | {"PYTHONPATH": str(root)}, timeout=hung.GUARD)
+
+
 def test_command_exits_with_an_error(tmp_path, root):
     cells = cell_folder(tmp_path, "inv_missing_node")
     out = tmp_path / "out.cdl"
-    result = subprocess.run([sys.executable, "-m", "whichfirst.cdl", "inv", "--cells", str(cells), "--out", str(out),
-                             "--template", str(TEMPLATE), "--config", str(CONFIG)],
-                            capture_output=True, text=True, cwd=tmp_path, env=os.environ | {"PYTHONPATH": str(root)},
-                            timeout=hung.GUARD)
+    result = run_command(root, tmp_path, "inv", "--cells", str(cells), "--out", str(out),
+                         "--template", str(TEMPLATE), "--config", str(CONFIG))
     assert result.returncode == 1
     assert result.stderr.startswith("error: inv: device MN in ")
     assert "has 3 nodes before the model sg13_lv_nmos, not 4" in result.stderr
@@ -240,8 +244,7 @@ def test_command_exits_with_an_error(tmp_path, root):
 
 
 def test_help_answers_without_running(tmp_path, root):
-    result = subprocess.run([sys.executable, "-m", "whichfirst.cdl", "--help"], capture_output=True, text=True,
-                            cwd=tmp_path, env=os.environ | {"PYTHONPATH": str(root)}, timeout=hung.GUARD)
+    result = run_command(root, tmp_path, "--help")
     assert result.returncode == 0
     assert result.stdout.startswith("usage: python -m whichfirst.cdl")
     assert "--template" in result.stdout
@@ -389,10 +392,8 @@ def test_main_refuses_a_damaged_schematic(case, problem, tmp_path, capsys):
 def test_command_refuses_a_missing_end(tmp_path, root):
     cells = cell_folder(tmp_path, "inv_no_ends")
     out = tmp_path / "out.cdl"
-    result = subprocess.run([sys.executable, "-m", "whichfirst.cdl", "inv", "--cells", str(cells), "--out", str(out),
-                             "--template", str(TEMPLATE), "--config", str(CONFIG)],
-                            capture_output=True, text=True, cwd=tmp_path, env=os.environ | {"PYTHONPATH": str(root)},
-                            timeout=hung.GUARD)
+    result = run_command(root, tmp_path, "inv", "--cells", str(cells), "--out", str(out),
+                         "--template", str(TEMPLATE), "--config", str(CONFIG))
     print(result.stderr)
     assert result.returncode == 1
     assert result.stdout == ""
@@ -403,10 +404,8 @@ def test_command_refuses_a_missing_end(tmp_path, root):
 
 def test_command_uses_the_signoff_configuration_by_default(tmp_path, root):
     cells = cell_folder(tmp_path, "inv_pininfo_twice")
-    result = subprocess.run([sys.executable, "-m", "whichfirst.cdl", "inv", "--cells", str(cells),
-                             "--out", str(tmp_path / "out.cdl"), "--template", str(TEMPLATE)],
-                            capture_output=True, text=True, cwd=root, env=os.environ | {"PYTHONPATH": str(root)},
-                            timeout=hung.GUARD)
+    result = run_command(root, root, "inv", "--cells", str(cells), "--out", str(tmp_path / "out.cdl"),
+                         "--template", str(TEMPLATE))
     print(result.stderr)
     assert result.returncode == 1
     assert "signoff/whichfirst.toml has no [[cell]] inv with its ports" in result.stderr
