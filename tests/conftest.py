@@ -1,7 +1,9 @@
 """Shared fixtures."""
 
 import os
+import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -35,3 +37,22 @@ def cell_copy(tmp_path):
     target = tmp_path / "cells"
     shutil.copytree(ROOT / "cells", target)
     return target
+
+
+@pytest.fixture
+def independent_deck():
+    """Run a plain ngspice deck in batch at one corner and return its printed figures by name."""
+    from whichfirst import spice
+
+    def run(template, folder, corner, names, **fields):
+        setup = spice.own_setup(spice.corner(corner, ROOT / spice.LIMITS), folder)
+        models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+        deck = folder / "independent.sp"
+        deck.write_text(template.format(models=models, **fields))
+        completed = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                   env=setup.environment, capture_output=True, text=True)
+        log = completed.stdout + completed.stderr
+        assert completed.returncode == 0, log[-2000:]
+        return {name: float(re.search(rf"(?m)^{name}\s*=\s*(\S+)", log).group(1)) for name in names}
+
+    return run

@@ -248,22 +248,14 @@ cout out 0 1f
 """
 
 
-def test_bench_agrees_with_an_independent_deck(extracted, tmp_path):
+def test_bench_agrees_with_an_independent_deck(extracted, tmp_path, independent_deck):
     netlist = extracted / "whf_celem2_1.spice"
     assert re.search(r"(?m)^\.subckt whf_celem2_1 A B Y VDD VSS$", netlist.read_text())
     delay = delays(extracted / "cells.spice", tmp_path / "bench")["y_rise_a_last"]
 
     # Reach the held state through the inputs, with no initial condition
-    setup = spice.own_setup(spice.corner(CORNER, ROOT / spice.LIMITS), tmp_path / "plain")
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
-    deck = tmp_path / "plain" / "independent.sp"
-    deck.write_text(INDEPENDENT.format(models=models, netlist=netlist))
-    completed = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                               env=setup.environment, capture_output=True, text=True)
-    log = completed.stdout + completed.stderr
-    assert completed.returncode == 0, log
-    held = float(re.search(r"(?m)^out_held\s*=\s*(\S+)", log).group(1))
-    reference = float(re.search(r"(?m)^tpd\s*=\s*(\S+)", log).group(1))
+    figures = independent_deck(INDEPENDENT, tmp_path / "plain", CORNER, ["out_held", "tpd"], netlist=netlist)
+    held, reference = figures["out_held"], figures["tpd"]
     print(f"independent deck: Y {held:.3f} V before A rises, delay {reference * 1e12:.3f} ps; "
           f"bench {delay * 1e12:.3f} ps")
 

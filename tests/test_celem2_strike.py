@@ -295,21 +295,13 @@ bstrike 0 xdut.cn I={{500f/45p*(exp(-max(time-1n,0)/50p)-exp(-max(time-1n,0)/5p)
 """
 
 
-def test_glitch_width_agrees_with_an_independent_deck(extracted, tmp_path):
+def test_glitch_width_agrees_with_an_independent_deck(extracted, tmp_path, independent_deck):
     outcomes = bench.measure(signoff_like(extracted, tmp_path / "bench"))
     width = next(outcome.width for outcome in outcomes if outcome.case.tag == "11")
 
     # Strike the same cell with a behavioural source on a uniform 0.5 ps step
-    setup = spice.own_setup(spice.corner("tt", ROOT / spice.LIMITS), tmp_path / "plain")
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
-    deck = tmp_path / "plain" / "independent.sp"
-    deck.write_text(INDEPENDENT.format(models=models, netlist=extracted))
-    completed = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                               env=setup.environment, capture_output=True, text=True)
-    log = completed.stdout + completed.stderr
-    assert completed.returncode == 0, log[-2000:]
-    falls = float(re.search(r"(?m)^out_falls\s*=\s*(\S+)", log).group(1))
-    rises = float(re.search(r"(?m)^out_rises\s*=\s*(\S+)", log).group(1))
+    figures = independent_deck(INDEPENDENT, tmp_path / "plain", "tt", ["out_falls", "out_rises"], netlist=extracted)
+    falls, rises = figures["out_falls"], figures["out_rises"]
     print(f"bench {width * 1e12:.2f} ps, independent deck {(rises - falls) * 1e12:.2f} ps "
           f"(Y below VDD/2 from {falls * 1e9:.4f} ns to {rises * 1e9:.4f} ns)")
 
