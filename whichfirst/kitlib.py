@@ -63,3 +63,70 @@ def thresholds(liberty):
     if min(spans) <= 0 or values["slew_derate_from_library"] <= 0:
         raise KitLibError(f"{liberty}: slew thresholds or derate out of order")
     return Thresholds(**values)
+
+
+@dataclass(frozen=True)
+class Template:
+    """A table template of a Liberty file: its variables and index values."""
+    name: str
+    variables: tuple
+    indices: tuple
+
+
+UNITS = {"time_unit": ("time", {"ps": 1e-12, "ns": 1e-9, "us": 1e-6}),
+         "capacitive_load_unit": ("capacitance", {"ff": 1e-15, "pf": 1e-12}),
+         "leakage_power_unit": ("power", {"pw": 1e-12, "nw": 1e-9, "uw": 1e-6}),
+         "voltage_unit": ("voltage", {"mv": 1e-3, "v": 1.0})}
+
+
+def header(liberty):
+    liberty = Path(liberty)
+    if not liberty.is_file():
+        raise KitLibError(f"{liberty}: Liberty file missing")
+    return liberty.read_text(errors="replace").split("cell (", 1)[0]
+
+
+def templates(liberty):
+    """The lu_table_template and power_lut_template groups of the library header."""
+    found = {}
+    text = header(liberty)
+    for match in re.finditer(r"(?:lu_table_template|power_lut_template)\s*\(\s*(\w+)\s*\)\s*"
+                             r"\{(.*?)\}", text, re.DOTALL):
+        name, body = match.group(1), match.group(2)
+        variables = tuple(re.findall(r"variable_\d\s*:\s*(\w+)\s*;", body))
+        indices = []
+        for number in range(1, len(variables) + 1):
+            index = re.search(rf"index_{number}\s*\(\s*\"([^\"]*)\"\s*\)\s*;", body)
+            if not index:
+                raise KitLibError(f"{liberty}: template {name} has no index_{number}")
+            try:
+                values = tuple(float(word) for word in index.group(1).split(","))
+            except ValueError:
+                raise KitLibError(f"{liberty}: template {name} index_{number} is not a list "
+                                  f"of numbers") from None
+            if any(later <= earlier for earlier, later in zip(values, values[1:])):
+                raise KitLibError(f"{liberty}: template {name} index_{number} does not rise")
+            indices.append(values)
+        if not variables:
+            raise KitLibError(f"{liberty}: template {name} has no variables")
+        found[name] = Template(name, variables, tuple(indices))
+    if not found:
+        raise KitLibError(f"{liberty}: no table templates in the library header")
+    return found
+
+
+def units(liberty):
+    """Time, capacitance, leakage power and voltage units of a Liberty file, in SI."""
+    text = header(liberty)
+    found = {}
+    for key, (kind, scales) in UNITS.items():
+        match = (re.search(rf"^\s*{key}\s*\(\s*([0-9.]+)\s*,\s*(\w+)\s*\)\s*;", text, re.MULTILINE)
+                 or re.search(rf"^\s*{key}\s*:\s*\"?\s*([0-9.]+)\s*(\w+)\"?\s*;", text,
+                              re.MULTILINE))
+        if not match:
+            raise KitLibError(f"{liberty}: no {key} in the library header")
+        scale = scales.get(match.group(2).lower())
+        if scale is None:
+            raise KitLibError(f"{liberty}: {key} has the unknown unit {match.group(2)}")
+        found[kind] = float(match.group(1)) * scale
+    return found

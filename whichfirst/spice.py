@@ -555,6 +555,7 @@ class Session:
         self.log_path = self.folder / f"{name}.log"
         self.log = self.log_path.open("w")
         self.runs, self.longest, self.marks = 0, 0.0, 0
+        self.points = None
         self.process = None
         try:
             self.process = subprocess.Popen(
@@ -656,11 +657,16 @@ class Session:
                              f"see {self.log_path}")
 
     def limit(self):
+        if self.points:
+            return self.points
         return POINT_MARGIN * self.steps.points(self.stop) if self.steps else None
 
-    def run(self, case, params=None, measures=(), may_fail=(), wave=(), pause=None):
-        """One transient with params changed; returns its measures and the waves named."""
+    def run(self, case, params=None, measures=(), may_fail=(), wave=(), pause=None,
+            analysis=None, points=None):
+        """One transient with params changed; returns its measures and the waves named.
+        analysis replaces the deck's own, and points then limits its time points."""
         started = time.perf_counter()
+        self.points = POINT_MARGIN * points if analysis and points else None
         commands = [f"alterparam {name}={value(number)}" for name, number in (params or {}).items()]
         if params or self.runs:
             commands.append("reset")
@@ -669,7 +675,7 @@ class Session:
             commands.append(f"stop after {self.limit()}")
         if pause is not None:
             commands.append(f"stop when time > {value(pause)}")
-        commands.append("run")
+        commands.append(analysis or "run")
         self.runs += 1
         output = self.send(commands, case)
         result = self.finish(case, output, measures, may_fail, wave, pause)
@@ -714,6 +720,13 @@ class Session:
         return Run(case=case, values=values, wave=waves if wave else {}, seconds=self.used(),
                    points=points, paused=paused)
 
+    def measure(self, case, lines, may_fail=()):
+        """Send .meas lines as commands after a run; their values by name."""
+        names = [line.split()[2] for line in lines]
+        output = self.send([line.lstrip(".") for line in lines], case)
+        self.check(output, case)
+        return measured(output, names, may_fail, f"{self.deck}, case {case}; see {self.log_path}")
+
     def values(self, case, expressions):
         """Values of ngspice expressions after a run, by the names given to them."""
         commands = [f"let {name} = {expression}" for name, expression in expressions.items()]
@@ -723,7 +736,7 @@ class Session:
 
     def wave(self, case, names):
         """The vectors names of the current transient so far, time first."""
-        path = self.folder / f"{case}.txt"
+        path = self.folder / f"{re.sub(r'[^A-Za-z0-9_.-]+', '_', case)}.txt"
         path.unlink(missing_ok=True)
         output = self.send([f"wrdata {path.name} {' '.join(names)}"], case)
         self.check(output, case)
