@@ -4,10 +4,13 @@ PYTHON ?= $(or $(PYTHON_EXE),python3)
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 CELLS := $(patsubst cells/%/layout.py,%,$(wildcard cells/*/layout.py))
 STAMP := build/.installed
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+TYPICAL := typ_1p20V_25C
+WORKERS ?= $(shell nproc)
 
 .SECONDEXPANSION:
 
-.PHONY: all install template gds lef cdl built views lvs-kit static studies unit signoff test clean FORCE
+.PHONY: all install template gds lef cdl extracted lib verilog built views lvs-kit static studies bench unit signoff test clean FORCE
 
 all: views
 
@@ -42,20 +45,42 @@ cdl: $(CELLS:%=build/cdl/%.cdl)
 build/cdl/%.cdl: cells/$$*/$$*.cdl tech/template.toml whichfirst/cdl.py signoff/whichfirst.toml | $(STAMP)
 	$(RUN) -m whichfirst.cdl $* --out $@
 
-built: gds lef cdl build/tech/template.toml
+# the sign-off command's extraction, the netlist that every simulation reads
+extracted: $(CELLS:%=build/extracted/%.spice)
+build/extracted/%.spice: build/gds/%.gds signoff/whichfirst.toml
+	signoff extract signoff/whichfirst.toml $*
+
+# characterise every cell at both corners in parallel workers, then write Liberty and Verilog
+build/characterise/.done: $(CELLS:%=build/extracted/%.spice) $(wildcard cells/*/timing.py) whichfirst/characterise.py whichfirst/spice.py whichfirst/kitlib.py signoff/whichfirst.limits.toml | $(STAMP)
+	$(RUN) -m whichfirst.characterise $(CELLS) --corners $(CORNERS) --workers $(WORKERS)
+	touch $@
+
+lib: $(CORNERS:%=build/lib/whichfirst_%.lib)
+build/lib/whichfirst_%.lib: build/characterise/.done whichfirst/liberty.py $(CELLS:%=build/lef/%.lef)
+	$(RUN) -m whichfirst.liberty $(CELLS) --corner $* --lef "build/lef/{cell}.lef" --out $@
+
+verilog: $(CELLS:%=build/verilog/%.v)
+build/verilog/%.v: build/lib/whichfirst_$(TYPICAL).lib whichfirst/verilog.py whichfirst/libparse.py
+	$(RUN) -m whichfirst.verilog $* --liberty $< --out $@
+
+built: gds lef cdl build/tech/template.toml lib verilog
 
 # copy the built views into views/ to be committed
 views: built
-	mkdir -p views/lef views/cdl
-	for cell in $(CELLS); do cp build/lef/$$cell.lef views/lef/; cp build/cdl/$$cell.cdl views/cdl/; done
+	mkdir -p views/lef views/cdl views/lib views/verilog
+	for cell in $(CELLS); do cp build/lef/$$cell.lef views/lef/; cp build/cdl/$$cell.cdl views/cdl/; cp build/verilog/$$cell.v views/verilog/; done
+	cp $(CORNERS:%=build/lib/whichfirst_%.lib) views/lib/
+
+# the characteriser against one ngspice process a table point, on whf_celem2_1
+bench: $(STAMP) build/extracted/whf_celem2_1.spice
+	$(RUN) bench/characterise.py
 
 # the kit's KLayout LVS; its cross-reference stays in build/lvs/CELL
 lvs-kit: gds
 	$(RUN) -m whichfirst.kitlvs $(CELLS)
 
 # the static current check of whf_celem2_1 on the sign-off command's extraction
-static: gds
-	signoff extract signoff/whichfirst.toml whf_celem2_1
+static: build/extracted/whf_celem2_1.spice
 	$(RUN) benches/celem2_static/run.py
 
 # the project's own studies of whf_celem2_1; the strike study compares keeper versions,

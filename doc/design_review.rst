@@ -70,9 +70,11 @@ the review.
      - tests/test_srdnu_gates.py reads the schematic of whf_srdnu_1: Q is one
        inverter on CN, Q_N the second of its own two inverters on CN, and no
        gate of the Q_N chain is on Q. Faulty copies with the chain fed from Q
-       or straight from CN must fail. The logic and arcs checks of the
-       sign-off command come with the Liberty views and are held open by
-       ``whichfirst:arcs:run``.
+       or straight from CN must fail. The sign-off command's logic check
+       simulates Q and Q_N of the extracted latch against the Liberty function
+       and the Verilog model, and its arcs check compares the Q and Q_N tables
+       (each measured in the same run with the same load on both outputs) with
+       fresh ngspice runs at both corners.
    * - 5
      - Schmitt feedback drew a static current
      - In a hold state with disagreeing inputs, the outer device of one stack
@@ -90,13 +92,16 @@ the review.
        celem_feedback_uncut of the sign-off run. In the run of
        reports/celem2_static.md the worst held state drew 0.19 nA (typical)
        and 1.40 nA (slow), and the faulty copy 47.5 uA (typical, hand
-       schematic). For whf_srdnu_1, the leakage figures
-       of its characterisation, not built yet. Held open by
-       ``whichfirst:liberty:run``.
-       For whf_srdnu_1, tests/test_srdnu_gates.py checks that each feedback
-       device of the latch's C-element has its series device gated by Q3, and
-       a faulty copy without MNFS must fail; its leakage figures come with the
-       characterisation.
+       schematic). The characterisation writes the leakage of every input and
+       stored state of both cells into the Liberty files, and
+       tests/test_liberty.py requires that no state of either cell leaks more
+       than ten times the median of the others at either corner (just inside
+       and just past that bound tested in both orders). For whf_celem2_1 the
+       states span 137 pW to 225 pW (typical) and 650 pW to 1277 pW (slow),
+       and the sign-off command's arcs check matches three of them within
+       1.35 times. For whf_srdnu_1, tests/test_srdnu_gates.py checks that each
+       feedback device of the latch's C-element has its series device gated
+       by Q3, and a faulty copy without MNFS must fail.
    * - 6
      - Output glitches were not counted
      - In a stand-in run, a strike on Q1 and Q3, the two inputs of the
@@ -160,9 +165,15 @@ the review.
        from the nominal value and stop at 1 ps, and Q and Q_N are measured in
        the same run. See the architecture, sections "Characterisation" and
        "Budgets".
-     - The characteriser, not built yet. Held open by
-       ``whichfirst:liberty:run`` and ``whichfirst:arcs:run``. Its length will
-       show in the wall time and core count that .ci/run prints on every run.
+     - whichfirst.characterise splits the work into jobs of a cell, an input
+       edge, a constraint row or the leakage states, and a corner (56 jobs
+       for the two cells), each worker holding one ngspice session a cell and
+       corner. Run on 7 workers, the two cells took 1890 ngspice runs, 21.1
+       job-minutes and 190 s of wall time, and the longest job (a row of
+       recovery searches at the typical corner) 53 s. The constraint searches
+       took about 12 runs a point, not the 3 that the budget counts, so the
+       constraint row of the budget is low (doc/characterisation.md). CI
+       prints the runs and core-minutes of the ``characterise`` ledger entry.
    * - 12
      - Upset count was wrong
      - The count left out single nodes and ran a full bisection for every case
@@ -209,10 +220,10 @@ the review.
      - .ci/run prints signoff/pending, the wall time and the core count on
        every run, and ``python -m whichfirst.budget`` fails the run on a
        miss that signoff/pending does not list (finding 17). The simulation
-       steps that the budget counts for characterisation, the upset study and
-       Monte Carlo are not built yet. Held open by
-       ``whichfirst:liberty:run``, the ``whichfirst:spec`` rows and the
-       ``plan:fault`` rows.
+       steps that the budget counts for the upset study and Monte Carlo are not
+       built yet. Held open by the ``whichfirst:spec`` rows and the
+       ``plan:fault`` rows. The characterisation is built and counted in the
+       ledger (finding 11).
    * - 15
      - 200 samples at a 99% count could not tell a pass from a fail
      - Judged as a count of 200 samples against a 99% target, a cell with a
@@ -311,9 +322,17 @@ the review.
      - A run passes only if Q, Q_N and all eight pre-latch nodes are at the
        rails of the state that the pulse writes and the current is static.
        See the architecture, section "Upset study".
-     - Unit tests of the judging function and the sign-off command's arcs
-       check, which come with the characteriser. Not built yet. Held open by
-       ``whichfirst:liberty:run`` and ``whichfirst:arcs:run``.
+     - ``characterise.written`` judges every run of a pulse-width, recovery
+       or removal search. tests/test_characterise.py tests it with an
+       unwritten pulse, a split state and the wrong winner (all fail), the
+       right state, and the static current and rail band just inside and just
+       past their bounds. The sign-off command's arcs check runs both pulse
+       widths of whf_srdnu_1 at their value and 30% short of it at both
+       corners. It does not simulate recovery and removal ("no allowed input
+       sequence shows them"), so tests/test_liberty_figures.py runs a plain
+       deck at the first table point: the latch must write the right state
+       2 ps past each value, and must not write it half the value (at least
+       4 ps) short of it.
    * - 21
      - The simulation budget was undercounted and had no margin
      - The table summed to exactly 90 core-minutes, which with the

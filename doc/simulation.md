@@ -44,6 +44,8 @@ Each bench has a test that runs it once with its steps and once with both steps 
 
 `spice.Session` starts one ngspice process for a deck, loads it once and runs many transients in it. Between runs it changes parameters with `alterparam` and `reset`, which re-reads the deck but keeps the kit's compiled models loaded. `spice.run` is a session of one run. Every command sent and every answer is kept in the session's log beside its deck.
 
+A run may also give its own analysis (`analysis="tran 5p 2n 0 5p"`) in place of the deck's, with a limit of time points (`points`), so that one deck without an analysis serves runs of different lengths and steps. After a run, `Session.measure` sends `.meas` lines as commands and returns their values by name. The characteriser works this way (doc/characterisation.md).
+
 A run fails with the deck's path and the log's path on:
 
 - an error or warning line of ngspice, except the warning that a `stop` breakpoint lies in the past, which the continuation causes;
