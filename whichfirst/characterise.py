@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import multiprocessing.util
 import os
 import sys
 import time
@@ -386,6 +387,17 @@ class Job:
     kit_liberty: str
 
 
+def start_worker():
+    """Close this worker's sessions when it ends, so that ngspice is waited for and its CPU
+    time reaches the run's count."""
+    multiprocessing.util.Finalize(None, close_sessions, exitpriority=10)
+
+
+def close_sessions():
+    for key in list(_SESSIONS):
+        _SESSIONS.pop(key).close()
+
+
 def session(job, found, corner):
     """This worker's session of the job's cell and corner, loaded once."""
     key = (job.cell, corner.name, job.netlist, job.folder)
@@ -756,7 +768,7 @@ def run_jobs(found, workers, runner=run_job):
     results, failures, runs, seconds = {}, [], 0, 0.0
     order = sorted(found, key=lambda job: {"constraint": 0, "delay": 1, "passive": 2,
                                            "leakage": 3}[job.kind])
-    with ProcessPoolExecutor(max_workers=workers) as pool:
+    with ProcessPoolExecutor(max_workers=workers, initializer=start_worker) as pool:
         futures = {pool.submit(runner, job): job for job in order}
         for future in as_completed(futures):
             job = futures[future]
