@@ -241,8 +241,8 @@ def test_pulse_is_as_wide_as_asked(latch, share):
 # Timing models
 
 def edited_model(tmp_path, old="", new=""):
-    """The test cell's model from a copy with old replaced by new."""
-    text = (CASES / TEST_CELL / "timing.py").read_text()
+    """A cell with the ports of the test cell and the model of whf_celem2_1, old replaced by new."""
+    text = (ROOT / "cells" / "whf_celem2_1" / "timing.py").read_text()
     assert old in text
     path = tmp_path / "cells" / TEST_CELL / "timing.py"
     path.parent.mkdir(parents=True)

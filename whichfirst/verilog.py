@@ -3,11 +3,10 @@
 import argparse
 import re
 import sys
-import tomllib
 from decimal import Decimal
 from pathlib import Path
 
-from whichfirst import libparse
+from whichfirst import cdl, libparse
 from whichfirst.libparse import LibertyError
 
 GENERATOR = "whichfirst.verilog"
@@ -133,16 +132,10 @@ def bare(text):
 
 def cell_ports(cell, config=CONFIG):
     """Signal ports of a cell in the order of its [[cell]] entry."""
-    config = Path(config)
     try:
-        with config.open("rb") as handle:
-            entries = tomllib.load(handle).get("cell", [])
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise VerilogError(f"cannot read the sign-off configuration {config}: {error}") from None
-    for entry in entries if isinstance(entries, list) else []:
-        if isinstance(entry, dict) and entry.get("name") == cell and isinstance(entry.get("ports"), str):
-            return [port for port in entry["ports"].split() if port not in SUPPLIES]
-    raise VerilogError(f"{config} has no [[cell]] {cell} with its ports")
+        return [port for port in cdl.cell_ports(cell, config) if port not in SUPPLIES]
+    except cdl.CdlError as error:
+        raise VerilogError(str(error)) from None
 
 
 class Writer:
