@@ -87,4 +87,6 @@ The characterisation of whf_celem2_1 and whf_srdnu_1 at both corners is 56 jobs.
 | Leakage, 11 states a corner | 22 | under 1 |
 | Constraints of whf_srdnu_1, 40 points a corner, about 12 runs a point with the nominal runs | 964 | 0.85 (typical), 0.83 (slow) |
 
-CI prints the runs and core-minutes of the `characterise` entry of the ledger with the other benches.
+CI prints the runs and core-minutes of the `characterise` entry of the ledger with the other benches. In the CI run of a clean clone at commit 4bddc91 (8 cores, with the characterisation benchmark running beside it) the characterisation took 232 s of wall time and 25.1 ngspice core-minutes, and the whole run 438 s, projected to 15.5 minutes on 2 cores.
+
+Keeping the sessions pays: bench/characterise.md compares the characteriser with one ngspice process for each table point on whf_celem2_1, and the sessions were 2.34 times faster, because loading the kit's models takes longer than the transient of one table point.
