@@ -742,6 +742,7 @@ def jobs(cells, corners, folder, limits=spice.LIMITS, cells_folder="cells",
         cell_model = model(cell, cells_folder, config)
         for corner_name in corners:
             kit = str(kitlib.path(corner_name))
+            sheet = grid(kit)
             common = dict(cell=cell, corner=corner_name, folder=str(folder),
                           netlist=netlist.format(cell=cell), limits=limits, cells=cells_folder,
                           config=config, kit_liberty=kit)
@@ -755,7 +756,7 @@ def jobs(cells, corners, folder, limits=spice.LIMITS, cells_folder="cells",
                                  kind="passive", item=edge, **common))
             for index, entry in enumerate(cell_model.constraints):
                 rows = sorted({row for row, _, _ in
-                               constraint_points(entry, grid(kit)).values()})
+                               constraint_points(entry, sheet).values()})
                 for row in rows:
                     found.append(Job(group=f"{cell}/{corner_name}/constraint/{entry['type']}_"
                                            f"{entry['pin'].lower()}/{row}",
@@ -800,8 +801,9 @@ def assemble(found, corner_name, results, sheet):
     if "leakage" not in mine:
         raise CharacteriseError(f"{prefix}leakage: no result")
     edges = {}
-    for edge in (*found.delay_edges(), *found.passive_edges()):
-        kind = "delay" if edge in found.delay_edges() else "passive"
+    kinds = {**{edge: "passive" for edge in found.passive_edges()},
+             **{edge: "delay" for edge in found.delay_edges()}}
+    for edge, kind in kinds.items():
         key = f"{kind}/{edge.name}"
         if key not in mine:
             raise CharacteriseError(f"{prefix}{key}: no result")

@@ -46,12 +46,16 @@ def path(corner, environ=os.environ):
     return Path(environ["PDK_ROOT"]) / LIBERTY.format(corner=corner)
 
 
-def thresholds(liberty):
-    """Trip points and derate from the library header, before the first cell."""
+def header(liberty):
     liberty = Path(liberty)
     if not liberty.is_file():
         raise KitLibError(f"{liberty}: Liberty file missing")
-    head = liberty.read_text(errors="replace").split("cell (", 1)[0]
+    return liberty.read_text(errors="replace").split("cell (", 1)[0]
+
+
+def thresholds(liberty):
+    """Trip points and derate from the library header, before the first cell."""
+    head = header(liberty)
     values = {}
     for field in fields(Thresholds):
         match = re.search(rf"^\s*{field.name}\s*:\s*([0-9.eE+-]+)\s*;", head, re.MULTILINE)
@@ -77,13 +81,6 @@ UNITS = {"time_unit": ("time", {"ps": 1e-12, "ns": 1e-9, "us": 1e-6}),
          "capacitive_load_unit": ("capacitance", {"ff": 1e-15, "pf": 1e-12}),
          "leakage_power_unit": ("power", {"pw": 1e-12, "nw": 1e-9, "uw": 1e-6}),
          "voltage_unit": ("voltage", {"mv": 1e-3, "v": 1.0})}
-
-
-def header(liberty):
-    liberty = Path(liberty)
-    if not liberty.is_file():
-        raise KitLibError(f"{liberty}: Liberty file missing")
-    return liberty.read_text(errors="replace").split("cell (", 1)[0]
 
 
 def templates(liberty):

@@ -143,10 +143,12 @@ class Writer:
     def capacitance(self, model, figures, pin):
         """Charge over swing of the pin's edges at the first slew and load, rise and fall."""
         found = {True: [], False: []}
-        for edge in (*model.delay_edges(), *model.passive_edges()):
+        first = {**{edge: "0" for edge in model.passive_edges()},
+                 **{edge: "0,0" for edge in model.delay_edges()}}
+        for edge, key in first.items():
             if edge.pin != pin:
                 continue
-            point = figures["edges"][edge.name]["0,0" if edge in model.delay_edges() else "0"]
+            point = figures["edges"][edge.name][key]
             found[edge.rises].append(point["input"] / self.corner.vdd)
         if not found[True] or not found[False]:
             raise LibertyError(f"{model.cell}: {pin} lacks a rising or a falling edge")
