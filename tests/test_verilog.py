@@ -144,3 +144,15 @@ def test_writer_refuses(tmp_path, cell, edit, message):
     print(f"expecting refusal: {message}")
     with pytest.raises(VerilogError, match=message):
         verilog.model(cell, liberty, CONFIG)
+
+
+def test_latch_enable_that_never_opens_changes_nothing(tmp_path):
+    plain = verilog.write_verilog("whf_srdnu_1", TYPICAL, tmp_path / "plain.v", CONFIG, report=print)
+    text = TYPICAL.read_text()
+    assert text.count("latch (IQ, IQN) {") == 1
+    closed = tmp_path / "closed.lib"
+    closed.write_text(text.replace("latch (IQ, IQN) {", 'latch (IQ, IQN) {\n      enable : "0";\n      data_in : "0";'))
+    model = verilog.write_verilog("whf_srdnu_1", closed, tmp_path / "closed.v", CONFIG, report=print)
+    body = model.read_text().splitlines()[1:]
+    assert body == plain.read_text().splitlines()[1:]
+    assert "1'b0 === 1'b1" not in model.read_text()

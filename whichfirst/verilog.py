@@ -215,6 +215,10 @@ class Writer:
         terms = {key: self.expression(group, text, names) for key, text in found.items() if text is not None}
         if ("enable" in terms) != ("data_in" in terms):
             self.fail(group, "latch has only one of enable and data_in")
+
+        # drop an enable that never opens the latch, as on a set/reset latch
+        if terms.get("enable") == "1'b0":
+            del terms["enable"], terms["data_in"]
         if not terms:
             self.fail(group, "latch has no enable, preset or clear")
 

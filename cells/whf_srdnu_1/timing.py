@@ -14,8 +14,10 @@ STATES = {
              "NQ1": 1, "NQ2": 1, "NQ3": 1, "NQ4": 1, "CN": 0, "Q": 1, "Q_N": 0},
 }
 
-# Liberty storage: a set/reset latch, set wins when both are low
-STORAGE = ("latch", ("IQ", "IQN"), {"preset": "!S_N", "clear": "!R_N",
+# Liberty storage: a set/reset latch, set wins when both are low. The enable and data input
+# are constant and never open the latch; OpenSTA 3.1's power analysis (report_power, which the
+# flow runs at every step) crashes on a latch group without them
+STORAGE = ("latch", ("IQ", "IQN"), {"enable": "0", "data_in": "0", "preset": "!S_N", "clear": "!R_N",
                                     "clear_preset_var1": "H", "clear_preset_var2": "L"})
 FUNCTIONS = {"Q": ("function", "IQ"), "Q_N": ("function", "IQN")}
 

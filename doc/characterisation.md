@@ -18,7 +18,7 @@ Each cell has a timing model in cells/CELL/timing.py. It is data: a new cell nee
 | Name | Contents |
 |---|---|
 | STATES | Every stable state by name: the level of each input, of each node that holds the state, and of each output. The nodes are set with `.ic` at the start of a run, so that no run needs a write sequence first. |
-| STORAGE | The Liberty storage group, as kind, arguments and attributes (a `latch` with preset and clear for whf_srdnu_1, a `statetable` for whf_celem2_1) |
+| STORAGE | The Liberty storage group, as kind, arguments and attributes (a `latch` with preset and clear for whf_srdnu_1, a `statetable` for whf_celem2_1). The latch also gives an enable and a data input that are both the constant 0, a latch that never opens, because OpenSTA's power analysis crashes on a latch group without them |
 | FUNCTIONS | The function attribute of each output (`function` or `state_function`) |
 | ARCS | Each timing arc: output, related input, timing type, sense, an optional `when`, and for each output edge the states from which the related input toggles |
 | PASSIVE | For each input, a state from which its rise and one from which its fall switch no output |
