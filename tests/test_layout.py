@@ -370,3 +370,42 @@ def test_wrong_finger_width_does_not_match(fingers_build, root, tmp_path):
     (tmp_path / "wide.cdl").write_text(text.replace("w=1.6u", "w=3.2u"))
     database = kitlvs.run("whf_test_fingers", gds, tmp_path / "wide.cdl", tmp_path / "lvs")
     assert kitlvs.verdict(database, "whf_test_fingers") != {}
+
+
+# Pins and the cell sides
+
+def signal_pins(gds):
+    source, top = read_gds(gds)
+    return [box.bbox() for box in db.Region(top.begin_shapes_rec(source.layer(8, 2))).each()
+            if box.bbox().width() < 1000]
+
+
+@pytest.mark.parametrize("cell", ["whf_celem2_1", "whf_srdnu_1"])
+def test_pins_keep_a_landing_from_the_sides(cell, tmp_path_factory, root, celem_build):
+    if cell == "whf_celem2_1":
+        _, gds, assembly = celem_build
+    else:
+        folder = tmp_path_factory.mktemp("sides")
+        os.chdir(root)
+        gds, assembly = layout.build(cell, out=folder / "gds" / f"{cell}.gds", build_dir=folder,
+                                     reports_dir=folder / "reports")
+    # half a 0.29 um Via1 landing and half the 0.18 um Metal1 spacing, on the 5 nm grid
+    side = 235
+    assert assembly.rule.pin_side() == side
+    pins = signal_pins(gds)
+    gaps = [min(pin.left, assembly.width - pin.right) for pin in pins]
+    print(f"{cell}: pins {[str(pin) for pin in pins]}, least gap to a side {min(gaps)} nm")
+    assert min(gaps) == side
+
+
+def test_pin_side_shift_just_past_and_at_the_limit(monkeypatch, celem_build):
+    from whichfirst.layout import placement
+    _, _, assembly = celem_build
+    side = assembly.rule.pin_side()
+    for ranges, shift in (({"A": (3, side - 5, side + 295), "Y": (0, side + 400, side + 700)}, 5),
+                          ({"A": (3, side + 400, side + 700), "Y": (0, side - 5, side + 295)}, 5),
+                          ({"A": (3, side, side + 300), "Y": (0, side + 10, side + 310)}, None)):
+        monkeypatch.setattr(placement, "pin_ranges", lambda _assembly, ranges=ranges: ranges)
+        found = placement.pin_sides(assembly)
+        print(ranges, found)
+        assert found == ([(0, shift)] if shift else [])

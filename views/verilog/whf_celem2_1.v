@@ -22,7 +22,7 @@ module whf_celem2_1 (A, B, Y);
   // Timing
   specify
     (A => Y) = (0.0754103, 0.0902758);
-    (B => Y) = (0.0813357, 0.095244);
+    (B => Y) = (0.0813356, 0.0952443);
   endspecify
 endmodule
 `endcelldefine

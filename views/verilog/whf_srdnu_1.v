@@ -22,15 +22,15 @@ module whf_srdnu_1 (S_N, R_N, Q, Q_N);
 
   // Timing
   specify
-    (negedge S_N => (Q : 1'b1)) = (0.272808, 0.272808);
-    (negedge R_N => (Q : 1'b0)) = (0.404908, 0.404908);
-    if (~R_N) (S_N => Q) = (0.322378, 0.322378);
-    (negedge S_N => (Q_N : 1'b0)) = (0.332269, 0.332269);
+    (negedge S_N => (Q : 1'b1)) = (0.272819, 0.272819);
+    (negedge R_N => (Q : 1'b0)) = (0.404907, 0.404907);
+    if (~R_N) (S_N => Q) = (0.322377, 0.322377);
+    (negedge S_N => (Q_N : 1'b0)) = (0.33227, 0.33227);
     (negedge R_N => (Q_N : 1'b1)) = (0.469916, 0.469916);
-    if (~R_N) (S_N => Q_N) = (0.387154, 0.387154);
-    $width(negedge S_N, 0.107605);
-    $recrem(posedge S_N, posedge R_N, 0.0174011, -0.0133483);
-    $width(negedge R_N, 0.0990051);
+    if (~R_N) (S_N => Q_N) = (0.387152, 0.387152);
+    $width(negedge S_N, 0.107616);
+    $recrem(posedge S_N, posedge R_N, 0.0173814, -0.0133483);
+    $width(negedge R_N, 0.0989973);
   endspecify
 endmodule
 `endcelldefine

@@ -372,13 +372,13 @@ def end_shift(assembly, slot):
 
 
 def place(assembly):
-    """Place every slot, then widen gaps until all second metal keeps clear of the pins."""
+    """Place every slot, then widen gaps until all second metal keeps clear of the pins and the pins of the sides."""
     shift_ends(assembly)
     extra = {}
     for _ in range(len(assembly.sequence)):
         position(assembly, extra)
         fixes = {}
-        for index, amount in pin_clearance(assembly):
+        for index, amount in pin_clearance(assembly) + pin_sides(assembly):
             fixes[index] = max(fixes.get(index, 0), assembly.rule.snap_up(amount))
         if not fixes:
             return
@@ -389,8 +389,8 @@ def place(assembly):
 
 def position(assembly, extra):
     rule, sequence = assembly.rule, assembly.sequence
-    edge = rule.metal_pad_width() // 2 + rule.M1_b // 2 if sequence[0].kind == "pins" else margin(assembly)
-    sequence[0].x = rule.snap_up(edge + end_shift(assembly, sequence[0]))
+    edge = rule.metal_pad_width() // 2 + rule.pin_side() if sequence[0].kind == "pins" else margin(assembly)
+    sequence[0].x = rule.snap_up(edge + end_shift(assembly, sequence[0]) + extra.get(0, 0))
     for k in range(1, len(sequence)):
         slot = sequence[k]
         x = sequence[k - 1].x + spacing(assembly, sequence[k - 1], slot)
@@ -405,6 +405,7 @@ def position(assembly, extra):
         right = group_via_x(assembly, sequence[-1]) + rule.landing() // 2 + rule.M1_b // 2
     else:
         right = sequence[-1].x + end_shift(assembly, sequence[-1]) + margin(assembly)
+    right = max([right] + [high + rule.pin_side() for _, _, high in pin_ranges(assembly).values()])
     assembly.width = -(-right // assembly.site) * assembly.site
     for slot in sequence:
         if slot.kind == "boundary":
@@ -428,6 +429,13 @@ def pin_ranges(assembly):
         slot = assembly.pin_slots[pin] if where.kind == "boundary" else assembly.column_slots[where.column]
         ranges[pin] = (assembly.sequence.index(slot), slot.x - half, slot.x + half)
     return ranges
+
+
+def pin_sides(assembly):
+    """Shift of the whole row that keeps every pin its distance from the left side."""
+    lowest = min((low for _, low, _ in pin_ranges(assembly).values()), default=None)
+    side = assembly.rule.pin_side()
+    return [(0, side - lowest)] if lowest is not None and lowest < side else []
 
 
 def pin_clearance(assembly):

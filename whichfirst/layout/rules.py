@@ -48,6 +48,13 @@ class Rules:
         """Poly of a gate contact."""
         return self.Cnt_a + 2 * self.Cnt_d
 
+    def pin_side(self):
+        """Least distance from a cell side to a pin's first metal.
+
+        The router may centre a Via1 on the edge of a pin, so its landing reaches half a landing
+        past the pin and must still keep half the first-metal spacing from the side."""
+        return self.snap_up(self.landing() // 2 + self.M1_b // 2)
+
     def metal_pad_width(self):
         return max(self.landing(), self.snap_up(math.isqrt(self.M1_d)))
 

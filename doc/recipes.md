@@ -40,7 +40,7 @@ cells/CELL/layout.py places the devices in columns. Each column holds one PMOS a
 | PINS | `{"A": ("MPKA", "up"), "Y": "MPY", "S_N": ("slot", "p")}` | Pin of each signal port, named by a device. A pin on the device's gate is a Metal1 bar across the levels, or with "up" a bar that rises from the gate contact into the P row over two Metal1 tracks and leaves the lower levels free (a split gate gives the pin on that row's gate contact only); a pin on its source or drain is the strap that joins the P and N contacts of that net beside it. A pin in a slot stands where COLUMNS has PIN for it, in the upper (p) or lower (n) half over two Metal1 tracks; a Metal1 lead runs along that row to a Via1 clear of the slot's pins, where a ROW_WIRES wire of the net must start. The pins of one slot stand a site apart |
 | LEFT | `{"MPY": "VDD"}` | Net on the left of the first device of a row, where the build cannot tell it from the devices' shared nets |
 
-A pin must name a device that carries the port's net, so two swapped pins stop the build with a message that names the device. Second metal must keep one Metal2 width and spacing (0.41 um) from the x-range of every pin, so that the router can leave each pin on a vertical Metal2 wire. The placer widens the gap beside a pin until every Metal2 wire keeps that distance, and a Metal2 wire that crosses a pin's x-range stops the build. The assembly checks every shape of GatPoly, Metal1 and Metal2 for a short between nets when the cell is drawn, and the message names both nets and the place.
+A pin must name a device that carries the port's net, so two swapped pins stop the build with a message that names the device. Second metal must keep one Metal2 width and spacing (0.41 um) from the x-range of every pin, so that the router can leave each pin on a vertical Metal2 wire. The placer widens the gap beside a pin until every Metal2 wire keeps that distance, and a Metal2 wire that crosses a pin's x-range stops the build. Every pin's Metal1 also keeps half a Via1 landing and half the Metal1 spacing (0.235 um) from both sides of the cell, because the router may centre a Via1 on the edge of a pin, and a landing that hung nearer the side broke the Metal1 spacing rule against the output pin of a kit sg13g2_and2_1 in the routed block. The placer shifts the whole row or widens the cell until every pin keeps that distance. The assembly checks every shape of GatPoly, Metal1 and Metal2 for a short between nets when the cell is drawn, and the message names both nets and the place.
 
 An error in a recipe or a sizing table is one line that names the file, the key and the problem, for example:
 

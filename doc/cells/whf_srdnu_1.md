@@ -76,10 +76,10 @@ The set and reset inputs run in the rows. Each S_N gate contact on level 3 is le
 
 ### Pins
 
-The set and reset pins stand on their own at the left end of the cell, a site apart: S_N in the upper half over two Metal1 tracks, R_N in the lower half. A Metal1 lead runs from each along its row to a Via1 one Metal2 width and spacing clear of both pins, where the row's Metal2 wire starts. Q and Q_N are the straps of their output inverters in chains 7 and 8, and nothing but poly crosses them. No Metal2 comes within 0.41 um of any pin's x-range, and `make lef` finds Metal2 exits for every pin in all seven track phases.
+The set and reset pins stand on their own at the left end of the cell, a site apart: S_N in the upper half over two Metal1 tracks, R_N in the lower half. A Metal1 lead runs from each along its row to a Via1 one Metal2 width and spacing clear of both pins, where the row's Metal2 wire starts. Q and Q_N are the straps of their output inverters in chains 7 and 8, and nothing but poly crosses them. No Metal2 comes within 0.41 um of any pin's x-range, and `make lef` finds Metal2 exits for every pin in all seven track phases. S_N stands 0.235 um from the left side, as every pin of the library does (see doc/recipes.md).
 
 ## Layout
 
-The cell is 59 sites wide (28.32 um by 3.78 um, 107.05 um2), 3.47 times the area of sg13g2_dlhq_1 (30.84 um2). Figures from `make gds` and the area figure and goal of `signoff run signoff/whichfirst.toml`. The pins take 1.9 um, the pre-latch 14.3 um, the C-element 6.6 um and the outputs 4.0 um. Of the 34 gaps between a boundary and a column in the pre-latch, 21 are 0.455 um or 0.475 um and 3 are 0.41 um instead of the contacted pitch of 0.255 um: a gate contact led into a row keeps Metal1 spacing from the contacts beside it, and a Via1 landing on a contact led through a level keeps it from the gate contact beside it.
+The cell is 59 sites wide (28.32 um by 3.78 um, 107.05 um2), 3.47 times the area of sg13g2_dlhq_1 (30.84 um2). Figures from `make gds` and the area figure and goal of `signoff run signoff/whichfirst.toml`. The pins take 2.0 um, the pre-latch 14.3 um, the C-element 6.6 um and the outputs 4.0 um. Of the 34 gaps between a boundary and a column in the pre-latch, 21 are 0.455 um or 0.475 um and 3 are 0.41 um instead of the contacted pitch of 0.255 um: a gate contact led into a row keeps Metal1 spacing from the contacts beside it, and a Via1 landing on a contact led through a level keeps it from the gate contact beside it.
 
 The layout passes the sign-off command's drc, abutment, lvs, pex, lef and original checks and the kit's KLayout LVS (`make lvs-kit`, cross-reference in build/lvs/whf_srdnu_1).

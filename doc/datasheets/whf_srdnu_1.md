@@ -39,7 +39,7 @@ Every figure below is read from the Liberty files in views/lib, which `make view
 
 | Typical corner (1.2 V, 25 C) | whf_srdnu_1 | sg13g2_dlhq_1 | Ratio |
 |---|---|---|---|
-| S_N falling to Q rising (D to Q rising) | 272.81 ps | 176.48 ps | 1.55 |
+| S_N falling to Q rising (D to Q rising) | 272.82 ps | 176.48 ps | 1.55 |
 | R_N falling to Q falling (D to Q falling) | 404.91 ps | 156.21 ps | 2.59 |
 | Mean leakage over the states | 516.99 pW | 368.54 pW | 1.40 |
 
