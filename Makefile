@@ -10,7 +10,7 @@ WORKERS ?= $(shell nproc)
 
 .SECONDEXPANSION:
 
-.PHONY: all install template gds lef cdl extracted lib verilog built views lvs-kit static studies bench unit signoff test clean FORCE
+.PHONY: all install template gds lef cdl extracted lib verilog built views block block-baseline lvs-kit static studies bench unit signoff test clean FORCE
 
 all: views
 
@@ -21,6 +21,9 @@ $(STAMP):
 	@command -v klayout >/dev/null || { echo "klayout is not installed"; exit 1; }
 	@command -v ngspice >/dev/null || { echo "ngspice is not installed"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is not installed"; exit 1; }
+	@command -v openroad >/dev/null || { echo "openroad is not installed"; exit 1; }
+	@command -v sta >/dev/null || { echo "OpenSTA (sta) is not installed"; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME holds no OpenROAD-flow-scripts"; exit 1; }
 	$(PYTHON) -c "import klayout.db" || $(PYTHON) -m pip install --quiet "klayout>=0.30"
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 	mkdir -p build && touch $@
@@ -71,6 +74,19 @@ views: built
 	for cell in $(CELLS); do cp build/lef/$$cell.lef views/lef/; cp build/cdl/$$cell.cdl views/cdl/; cp build/verilog/$$cell.v views/verilog/; done
 	cp $(CORNERS:%=build/lib/whichfirst_%.lib) views/lib/
 
+# the routed block through the flow on the cells just drawn, and its figures in build/block/report.md
+BLOCK_INPUTS := $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(wildcard block/*) \
+	views/lib/whichfirst_$(TYPICAL).lib whichfirst/block.py | $(STAMP)
+
+block: build/block/report.md
+build/block/report.md: $(BLOCK_INPUTS)
+	$(RUN) -m whichfirst.block run --folder build/block --cores $(WORKERS)
+
+# the same block with kit cells of like size in place of the library's, run outside CI to compare
+block-baseline: build/block-baseline/report.md
+build/block-baseline/report.md: $(BLOCK_INPUTS)
+	$(RUN) -m whichfirst.block run --baseline --folder build/block-baseline --cores $(WORKERS)
+
 # the characteriser against one ngspice process a table point, on whf_celem2_1
 bench: $(STAMP) build/extracted/whf_celem2_1.spice
 	$(RUN) bench/characterise.py
@@ -91,10 +107,10 @@ studies: static
 unit: $(STAMP)
 	$(RUN) -m pytest -q tests
 
-signoff: built
+signoff: built block
 	signoff run signoff/whichfirst.toml
 
-test: built lvs-kit static unit signoff
+test: built block lvs-kit static unit signoff
 
 clean:
 	rm -rf build

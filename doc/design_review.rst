@@ -31,8 +31,14 @@ the review.
        global_connect has tied VDD and VSS. This also keeps timing repair from
        swapping _1 and _2 cells. See the architecture, section "The routed
        block".
-     - Routed check of the sign-off command on block/, not built yet. Held
-       open by ``whichfirst:routed:run``.
+     - Routed check of the sign-off command on block/ (doc/block.md). The
+       hook block/keep.tcl marks every library instance dont_touch at the
+       start of the floorplan step, and ``python -m whichfirst.block``
+       refuses a run whose hook kept fewer instances than the netlist holds.
+       The uses item passes for whf_celem2_1 and whf_srdnu_1. The Vernier
+       stages are not drawn yet and join the block in the issue that draws
+       them, held open by ``whichfirst:routed:whf_vdly_s_1*`` and
+       ``whichfirst:routed:whf_vdly_f_1*``.
    * - 2
      - Dead-zone figure measured skew
      - With an in-phase offset s, "UP minus DN below half the time difference"
@@ -248,8 +254,15 @@ the review.
        itself, then sets dont_touch on every library instance. See the
        architecture, section "The routed block".
      - Routed check of the sign-off command on block/, whose uses item needs
-       every row cell as drawn. Not built yet. Held open by
-       ``whichfirst:routed:run``.
+       every row cell as drawn: it passes for whf_celem2_1 and whf_srdnu_1.
+       block/keep.tcl is PRE_FLOORPLAN_TCL, connects VDD and VSS with
+       add_global_connection and global_connect, then sets dont_touch, and
+       the floorplan log of every run names the count it kept, which
+       ``python -m whichfirst.block`` compares with the netlist
+       (tests/test_block.py). No run without the hook was made, so no case
+       shows a cell swapped or removed in this block; the cells not drawn
+       yet are held open by the ``whichfirst:routed`` rows of
+       signoff/pending.
    * - 17
      - The simulation budget could not fit 60 minutes on 2 cores
      - A cap of 120 core-minutes is 60 minutes of simulation alone on 2
@@ -312,7 +325,10 @@ the review.
        is 0.41 um), tests/test_srdnu_layout.py (the pins of whf_srdnu_1 in
        their slot keep 0.41 um from all Metal2); ``make lef`` finds at least
        one exit in every phase for all four pins of whf_srdnu_1. The routed
-       block is not built yet and is held open by ``whichfirst:routed:run``.
+       block of block/ routes both cells clean and passes the routed check
+       (doc/block.md gives its first-iteration violations and pin-access
+       time beside the kit baseline). Row B2 below is a further access fault
+       that the block found.
    * - 20
      - The pulse-width test could not tell a write from no write
      - Judged only by rails and static current, a pulse well below the write
@@ -668,3 +684,57 @@ named in S1 was run outside the project and is not committed.
        The planning search did not weigh these gaps.
      - Goal srdnu_1_area_vs_dlhq_1 of ``signoff run``. Held open by
        ``plan:srdnu:area``.
+
+
+The first routed block
+----------------------
+
+These rows come from the first runs of block/ through OpenROAD-flow-scripts
+with whf_celem2_1 and whf_srdnu_1 (doc/block.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 30 8 22 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - B1
+     - The latch's Liberty crashed OpenSTA's power analysis
+     - report_power on any design that holds whf_srdnu_1 ended in signal 11
+       (in Power::ensureActivities) in OpenROAD 26Q2 and in OpenSTA 3.1.0, so
+       the flow stopped in the metrics report of its floorplan step. The
+       latch group gave preset and clear only. A latch group with an enable
+       but no data input crashed the same way.
+     - high
+     - The latch group also gives ``enable : "0"`` and ``data_in : "0"``, a
+       latch that never opens, which is what the cell is. The Verilog writer
+       drops such an enable, so the model is unchanged. The sign-off
+       command's liberty and logic checks pass on the new files.
+     - tests/test_liberty_power.py (report_power in OpenSTA on one instance of
+       every cell of both committed Liberty files; both cases failed on the
+       files before the change), tests/test_verilog.py (a never-open enable
+       leaves the model as it was); liberty and logic checks of
+       ``signoff run``.
+   * - B2
+     - A pin 0.09 um from the cell's side let a router's Via1 break M1.b
+     - In the first run of the block, the router centred a Via1 near the
+       left edge of S_N of hit_latch_5, whose pin stood 0.09 um from the
+       side. The landing reached 0.015 um inside the cell and stood 0.14 um
+       from the X pin of the sg13g2_and2_1 that abutted it. 64 iterations
+       left this one Metal1 spacing violation, and the routed check's
+       KLayout DRC failed M1.b at (25.87, 46.14). Y of whf_celem2_1 stood
+       0.11 um from its side, nearer than any pin of the kit's cells (0.105
+       um at the least).
+     - high
+     - Every signal pin keeps half a Via1 landing and half the Metal1
+       spacing (0.235 um) from both sides of the cell. The placer shifts the
+       row or widens the cell until it does, and both cells kept their
+       widths. The next run routed clean and passed the routed check.
+     - tests/test_layout.py (the pins of both built cells stand exactly
+       0.235 um from the nearer side; the shift just past and at the limit,
+       with the nearer pin first and last); the routed check of
+       ``signoff run``.

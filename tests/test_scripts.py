@@ -8,7 +8,7 @@ import pytest
 
 from whichfirst import hung
 
-MODULES = ["template", "devices", "layout", "lef", "cdl", "kitlvs", "recipe", "budget"]
+MODULES = ["template", "devices", "layout", "lef", "cdl", "kitlvs", "recipe", "budget", "block"]
 
 
 @pytest.mark.parametrize("module", MODULES)
