@@ -409,3 +409,16 @@ def test_pin_side_shift_just_past_and_at_the_limit(monkeypatch, celem_build):
         found = placement.pin_sides(assembly)
         print(ranges, found)
         assert found == ([(0, shift)] if shift else [])
+
+
+@pytest.mark.parametrize("past, sites", [(5, 21), (0, 20)])
+def test_pin_near_the_right_side_widens_the_cell(monkeypatch, celem_build, past, sites):
+    from whichfirst.layout import placement
+    _, _, assembly = celem_build
+    side, width = assembly.rule.pin_side(), assembly.width
+    for near in ({"B": (3, width - side - 300 + past, width - side + past), "Y": (0, 300, 600)},
+                 {"Y": (0, 300, 600), "B": (3, width - side - 300 + past, width - side + past)}):
+        monkeypatch.setattr(placement, "pin_ranges", lambda _assembly, near=near: near)
+        found = placement.cell_width(assembly, width - 1000)
+        print(f"pins {near} nm in a cell of {width} nm give {found // assembly.site} sites")
+        assert found // assembly.site == sites

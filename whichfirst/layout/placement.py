@@ -372,7 +372,8 @@ def end_shift(assembly, slot):
 
 
 def place(assembly):
-    """Place every slot, then widen gaps until all second metal keeps clear of the pins and the pins of the sides."""
+    """Place every slot, then widen gaps until all second metal keeps clear of the pins and every pin keeps
+    its distance from the sides."""
     shift_ends(assembly)
     extra = {}
     for _ in range(len(assembly.sequence)):
@@ -405,8 +406,7 @@ def position(assembly, extra):
         right = group_via_x(assembly, sequence[-1]) + rule.landing() // 2 + rule.M1_b // 2
     else:
         right = sequence[-1].x + end_shift(assembly, sequence[-1]) + margin(assembly)
-    right = max([right] + [high + rule.pin_side() for _, _, high in pin_ranges(assembly).values()])
-    assembly.width = -(-right // assembly.site) * assembly.site
+    assembly.width = cell_width(assembly, right)
     for slot in sequence:
         if slot.kind == "boundary":
             for node in node_pair(assembly, slot):
@@ -429,6 +429,12 @@ def pin_ranges(assembly):
         slot = assembly.pin_slots[pin] if where.kind == "boundary" else assembly.column_slots[where.column]
         ranges[pin] = (assembly.sequence.index(slot), slot.x - half, slot.x + half)
     return ranges
+
+
+def cell_width(assembly, right):
+    """Whole sites past the last slot's reach and past every pin's distance from the right side."""
+    right = max([right] + [high + assembly.rule.pin_side() for _, _, high in pin_ranges(assembly).values()])
+    return -(-right // assembly.site) * assembly.site
 
 
 def pin_sides(assembly):
