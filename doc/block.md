@@ -50,7 +50,7 @@ The routed check of `signoff run signoff/whichfirst.toml` reads build/block/resu
 
 ## Last figures
 
-Both runs were made with `make block` and `make block-baseline` on 8 cores of an otherwise idle machine, on the layouts and Liberty files committed with this page. Times depend on the load of the machine: an earlier run of the same block with other jobs beside it took 171 s, with 26 s of pin access.
+Both runs were made with `make block` and `make block-baseline` on 8 cores of an otherwise idle machine, on the layouts and Liberty files committed with this page. Times depend on the load of the machine: an earlier run of the same block with other jobs beside it took 171 s, with 26 s of pin access. Held to 2 cores (`taskset -c 0,1 make block WORKERS=2`), the flow took 240 s, 68 s of it pin access, and every other figure was the same.
 
 | Figure | Library cells (`make block`) | Kit stand-ins (`make block-baseline`) |
 |---|---|---|
