@@ -17,6 +17,7 @@ CASES = REPO / "tests" / "cases" / "liberty"
 TYPICAL = CASES / "whichfirst_typ_1p20V_25C.lib"
 PICOSECONDS = CASES / "whichfirst_ps.lib"
 CONFIG = REPO / "signoff" / "whichfirst.toml"
+COMMITTED = REPO / "views" / "verilog" / "whf_srdnu_1.v"
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 BENCH = """`timescale 1ns/1ps
 module bench;
@@ -73,6 +74,19 @@ def test_srdnu_sets_resets_and_holds(tmp_path):
     assert trace == [("reset", "xx", "01"), ("set", "01", "10"), ("hold", "10", "10"), ("reset", "10", "01"),
                      ("hold", "01", "01"), ("both", "01", "10")]
 
+
+
+@pytest.mark.parametrize("name, steps, settled", [
+    ("set unknown while reset", [("reset", "10"), ("unknown", "x0")], "xx"),
+    ("set unknown after both", [("both", "00"), ("unknown", "x0")], "xx"),
+    ("reset unknown while set", [("reset", "10"), ("unknown", "0x")], "10"),
+    ("reset unknown after set", [("set", "01"), ("unknown", "1x")], "xx"),
+])
+def test_committed_srdnu_unknown_input(tmp_path, name, steps, settled):
+    print(f"committed whf_srdnu_1 model, {name}")
+    trace = simulate(tmp_path, COMMITTED, "whf_srdnu_1", ["S_N", "R_N"], ["Q", "Q_N"], steps)
+    print(trace)
+    assert trace[-1][2] == settled
 
 def test_celem_follows_and_holds(tmp_path):
     out = tmp_path / "whf_celem2_1.v"
