@@ -738,3 +738,28 @@ with whf_celem2_1 and whf_srdnu_1 (doc/block.md).
        0.235 um from the nearer side; the shift just past and at the limit,
        with the nearer pin first and last); the routed check of
        ``signoff run``.
+
+
+The latch's model and documents
+-------------------------------
+
+These rows come from simulating the latch's Verilog model with unknown inputs
+and from comparing its documents with its extracted behaviour.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 30 8 22 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - V1
+     - Verilog model hid an unknown set input
+     - R_N = 0, S_N = x gave Q = 0 in Icarus.
+     - low
+     - An asserted input writes only what both values of the unknown other
+       give.
+     - tests/test_verilog.py

@@ -88,6 +88,63 @@ def test_committed_srdnu_unknown_input(tmp_path, name, steps, settled):
     print(trace)
     assert trace[-1][2] == settled
 
+
+def latch_reference(codes, inputs, state):
+    """Settled Q and Q_N of a set/reset latch over every value of its unknown inputs, x where they differ."""
+    results = set()
+    for set_n in ("01" if inputs[0] == "x" else inputs[0]):
+        for reset_n in ("01" if inputs[1] == "x" else inputs[1]):
+            if set_n == reset_n == "0":
+                results.add(tuple({"L": "0", "H": "1", "X": "x"}.get(code, old) for code, old in zip(codes, state)))
+            elif reset_n == "0":
+                results.add(("0", "1"))
+            elif set_n == "0":
+                results.add(("1", "0"))
+            else:
+                results.add(tuple(state))
+    return "".join(values[0] if len(set(values)) == 1 else "x" for values in zip(*results))
+
+
+def test_latch_reference_by_hand():
+    print("checking the reference latch against worked cases")
+    assert latch_reference("HL", "x0", "01") == "xx"
+    assert latch_reference("HL", "0x", "01") == "10"
+    assert latch_reference("LH", "x0", "10") == "01"
+    assert latch_reference("LH", "0x", "01") == "xx"
+    assert latch_reference("NN", "x0", "01") == "01"
+    assert latch_reference("NN", "x0", "10") == "xx"
+    assert latch_reference("HL", "1x", "10") == "xx"
+    assert latch_reference("HL", "1x", "01") == "01"
+
+
+@pytest.mark.parametrize("codes", ["HL", "LH", "HH", "LL", "NN", "XX", "NL"])
+def test_latch_unknown_inputs_against_reference(tmp_path, codes):
+    text = TYPICAL.read_text()
+    for number, code in enumerate(codes, 1):
+        assert text.count(f"clear_preset_var{number} : ") == 1
+        text = re.sub(rf"clear_preset_var{number} : \w;", f"clear_preset_var{number} : {code};", text)
+    liberty = tmp_path / "codes.lib"
+    liberty.write_text(text)
+    model = verilog.write_verilog("whf_srdnu_1", liberty, tmp_path / "codes.v", CONFIG, report=print)
+
+    # Walk every input pair of 0, 1 and x after a set, a reset and a set with both inputs low
+    prefixes = [[("set", "01")], [("reset", "10")], [("set", "01"), ("both", "00")]]
+    pairs = [first + second for first in "01x" for second in "01x"]
+    steps = [step for prefix in prefixes for pair in pairs for step in prefix + [("pair", pair)]]
+    trace = simulate(tmp_path, model, "whf_srdnu_1", ["S_N", "R_N"], ["Q", "Q_N"], steps)
+    assert len(trace) == len(steps)
+
+    # Require the reference where an input is asserted or none is unknown, and never a guess elsewhere
+    state = "xx"
+    for (name, inputs), (_, _, settled) in zip(steps, trace):
+        expected = latch_reference(codes, inputs, state)
+        if "0" in inputs or "x" not in inputs:
+            assert settled == expected, f"{codes}: {inputs} after {state} gave {settled}, expected {expected}"
+        else:
+            assert all(got in (want, "x") for got, want in zip(settled, expected)), \
+                f"{codes}: {inputs} after {state} gave {settled}, a known value where {expected} is right"
+        state = expected
+
 def test_celem_follows_and_holds(tmp_path):
     out = tmp_path / "whf_celem2_1.v"
     run = subprocess.run([sys.executable, "-m", "whichfirst.verilog", "whf_celem2_1", "--liberty", str(TYPICAL),
@@ -142,6 +199,10 @@ def no_delay_tables(text):
     return head + "cell (whf_srdnu_1)" + tail
 
 
+def toggle_code(text):
+    return text.replace("clear_preset_var1 : H;", "clear_preset_var1 : T;")
+
+
 def renamed_pin(text):
     return text.replace("pin (R_N)", "pin (R)")
 
@@ -151,6 +212,7 @@ def renamed_pin(text):
     ("whf_srdnu_1", ff_storage, r"\.lib line \d+: cell whf_srdnu_1: storage group ff \(IQ, IQN\) is not"),
     ("whf_srdnu_1", no_delay_tables, r"\.lib line \d+: cell whf_srdnu_1: .* has no cell_rise or cell_fall table"),
     ("whf_srdnu_1", renamed_pin, r"\.lib: cell whf_srdnu_1 has no pin R_N"),
+    ("whf_srdnu_1", toggle_code, r"\.lib line \d+: cell whf_srdnu_1: clear_preset_var1 is 'T'"),
 ])
 def test_writer_refuses(tmp_path, cell, edit, message):
     liberty = tmp_path / TYPICAL.name

@@ -125,6 +125,16 @@ def compare(term, operator, level):
     return f"{term} {operator} {level}"
 
 
+def agree(node, first, second):
+    """What two possible writes of a node agree on, else unknown; None keeps the node."""
+    if first == second:
+        return first
+    level = first or second
+    if None in (first, second) and level != LEVELS["X"]:
+        return f"({node} === {level}) ? {level} : 1'bx"
+    return LEVELS["X"]
+
+
 def bare(text):
     """Drop the outer parentheses of a whole expression."""
     return text[1:-1] if text.startswith("(") and text.endswith(")") else text
@@ -229,15 +239,28 @@ class Writer:
 
         # Let clear and preset override the enable
         asserted = {key: compare(terms[key], "===", "1'b1") for key in ("clear", "preset") if key in terms}
+        written = {"clear": ("1'b0", "1'b1"), "preset": ("1'b1", "1'b0")}
         branches = []
         if len(asserted) == 2:
-            branches.append((f"{asserted['clear']} && {asserted['preset']}",
-                             assign(self.both_codes(group, "clear_preset_var1"),
-                                    self.both_codes(group, "clear_preset_var2"))))
-        if "clear" in asserted:
-            branches.append((asserted["clear"], assign("1'b0", "1'b1")))
-        if "preset" in asserted:
-            branches.append((asserted["preset"], assign("1'b1", "1'b0")))
+            both = (self.both_codes(group, "clear_preset_var1"), self.both_codes(group, "clear_preset_var2"))
+            branches.append((f"{asserted['clear']} && {asserted['preset']}", assign(*both)))
+        for key, other in (("clear", "preset"), ("preset", "clear")):
+            if key not in asserted:
+                continue
+
+            # With the other input unknown, write only what both of its values give
+            merged = written[key]
+            if other in asserted:
+                merged = tuple(agree(name, own, shared) for name, own, shared in zip((node, inverse), merged, both))
+            if merged == written[key]:
+                branches.append((asserted[key], assign(*merged)))
+                continue
+            branches.append((f"{asserted[key]} && {compare(terms[other], '===', LEVELS['L'])}",
+                             assign(*written[key])))
+
+            # An all-unknown result falls to the unknown branch below
+            if set(merged) != {LEVELS["X"]}:
+                branches.append((asserted[key], assign(*merged)))
         if asserted:
             unknown = " || ".join(compare(terms[key], "!==", "1'b0") for key in asserted)
             branches.append((unknown, assign("1'bx", "1'bx")))

@@ -12,7 +12,7 @@ module whf_srdnu_1 (S_N, R_N, Q, Q_N);
 
   always @* begin
     if ((~R_N) === 1'b1 && (~S_N) === 1'b1) begin IQ = 1'b1; IQN = 1'b0; end
-    else if ((~R_N) === 1'b1) begin IQ = 1'b0; IQN = 1'b1; end
+    else if ((~R_N) === 1'b1 && (~S_N) === 1'b0) begin IQ = 1'b0; IQN = 1'b1; end
     else if ((~S_N) === 1'b1) begin IQ = 1'b1; IQN = 1'b0; end
     else if ((~R_N) !== 1'b0 || (~S_N) !== 1'b0) begin IQ = 1'bx; IQN = 1'bx; end
   end

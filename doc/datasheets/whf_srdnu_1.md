@@ -24,6 +24,8 @@ Hardened RS latch with active-low set and reset, for the rows of sg13g2_stdcell.
 
 The sign-off command's logic check compares this table, as the Liberty latch group (preset on !S_N, clear on !R_N, both asserted giving Q = 1 and Q_N = 0) and the Verilog model in views/verilog, with the extracted cell at both corners.
 
+In the Verilog model an unknown S_N or R_N makes Q and Q_N unknown, unless the other input is low and both values of the unknown one give the same outputs. S_N = 0 therefore gives Q = 1 whatever R_N is, while R_N = 0 with an unknown S_N gives unknown outputs.
+
 ## Size
 
 | Cell | Width (sites) | Area (um2) | Ratio |
