@@ -763,3 +763,10 @@ and from comparing its documents with its extracted behaviour.
      - An asserted input writes only what both values of the unknown other
        give.
      - tests/test_verilog.py
+   * - V2
+     - Documents overstated pair-strike tolerance
+     - Many pair strikes, short pulses, close releases and power-ups leave the
+       pre-latch split until a write.
+     - low
+     - Datasheet, cell guide and both latent rows of signoff/pending say so.
+     - Upset study, not built yet.

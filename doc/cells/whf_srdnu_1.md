@@ -1,6 +1,6 @@
 # whf_srdnu_1
 
-whf_srdnu_1 is the hardened RS latch that every storage cell of the library is built around. A low S_N sets it (Q = 1, Q_N = 0) and a low R_N resets it. With both inputs low Q is 1 and Q_N is 0. It holds its state through an upset of any two of its pre-latch nodes.
+whf_srdnu_1 is the hardened RS latch that every storage cell of the library is built around. A low S_N sets it (Q = 1, Q_N = 0) and a low R_N resets it. With both inputs low Q is 1 and Q_N is 0. Its outputs hold through an upset of any two of its pre-latch nodes, and the datasheet says what such an upset can leave behind.
 
 | Pin | Direction | Function |
 |---|---|---|

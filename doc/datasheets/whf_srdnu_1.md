@@ -1,6 +1,6 @@
 # whf_srdnu_1 datasheet
 
-Hardened RS latch with active-low set and reset, for the rows of sg13g2_stdcell. It holds its state through an upset of any two of its eight pre-latch nodes. The design is described in doc/cells/whf_srdnu_1.md.
+Hardened RS latch with active-low set and reset, for the rows of sg13g2_stdcell. Q and Q_N hold through an upset of any two of its eight pre-latch nodes. Many such pair strikes leave the pre-latch split until the next write. The cell then draws a static current far above its leakage, and a strike of far less charge on a single node can flip Q. A set or reset pulse of at least the minimum width clears it. A pulse just under that width, a release of both inputs between the recovery and removal limits and a power-up can leave the same state. The design is described in doc/cells/whf_srdnu_1.md.
 
 ## Pins
 
