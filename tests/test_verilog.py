@@ -75,7 +75,6 @@ def test_srdnu_sets_resets_and_holds(tmp_path):
                      ("hold", "01", "01"), ("both", "01", "10")]
 
 
-
 @pytest.mark.parametrize("name, steps, settled", [
     ("set unknown while reset", [("reset", "10"), ("unknown", "x0")], "xx"),
     ("set unknown after both", [("both", "00"), ("unknown", "x0")], "xx"),
@@ -136,7 +135,7 @@ def test_latch_unknown_inputs_against_reference(tmp_path, codes):
 
     # Require the reference where an input is asserted or none is unknown, and never a guess elsewhere
     state = "xx"
-    for (name, inputs), (_, _, settled) in zip(steps, trace):
+    for (_, inputs), (_, _, settled) in zip(steps, trace):
         expected = latch_reference(codes, inputs, state)
         if "0" in inputs or "x" not in inputs:
             assert settled == expected, f"{codes}: {inputs} after {state} gave {settled}, expected {expected}"
@@ -144,6 +143,7 @@ def test_latch_unknown_inputs_against_reference(tmp_path, codes):
             assert all(got in (want, "x") for got, want in zip(settled, expected)), \
                 f"{codes}: {inputs} after {state} gave {settled}, a known value where {expected} is right"
         state = expected
+
 
 def test_celem_follows_and_holds(tmp_path):
     out = tmp_path / "whf_celem2_1.v"
